@@ -1,0 +1,80 @@
+"""Figures of the plain-deck benches, from the vectors that each deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from monitor import SimulationError, emit, note, read_wrdata  # noqa: E402
+
+
+def cycle(folder):
+    data = read_wrdata(folder / "cycle.dat", ["v(VDD)", "v(RST_N)"])
+    time, vdd, rst = data["time"], data["v(VDD)"], data["v(RST_N)"]
+    released, _ = measure.release(time, vdd, rst)
+    if released > 130e-6:
+        raise measure.MeasureError("not released before the dip")
+    _, vth_fall = measure.assertion(time, vdd, rst, start=135e-6)
+    if not measure.held_low(time, vdd, rst, 585e-6 - 1e-6, 585e-6):
+        raise measure.MeasureError("reset not asserted at the bottom of the dip")
+    measure.release(time, vdd, rst, start=585e-6)
+    if rst[-1] < vdd[-1] / 2:
+        raise measure.MeasureError("not released again after the dip")
+    emit("vth_fall_v", vth_fall)
+
+
+def current(folder):
+    data = read_wrdata(folder / "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"])
+    time = data["time"]
+    if data["v(RST_N)"][-1] < data["v(VDD)"][-1] / 2:
+        raise measure.MeasureError("monitor not released at 1.8 V")
+    emit("i_vdd_ua", measure.average(time, data["i(Vmonitor)"], 150e-6, 200e-6) * 1e6)
+
+
+# design windows of the settled reference
+VREF_WINDOW = (0.13, 0.25)
+LOOP_CURRENT_WINDOW = (100e-9, 400e-9)
+BIAS_RESISTOR = 294e3
+
+
+def startup(folder):
+    vectors = ["v(VDDF)", "v(xfast.vref)", "v(xfast.xref.rs)",
+               "v(VDDS)", "v(xslow.vref)", "v(xslow.xref.rs)"]
+    data = read_wrdata(folder / "startup.dat", vectors)
+    time = data["time"]
+    worst = None
+    for ramp, ramp_end in (("fast", 100e-6), ("slow", 10e-3)):
+        vdd = data[vectors[0 if ramp == "fast" else 3]]
+        vref = data[f"v(x{ramp}.vref)"]
+        loop_current = data[f"v(x{ramp}.xref.rs)"] / BIAS_RESISTOR
+        settled = vref[-1]
+        if not VREF_WINDOW[0] <= settled <= VREF_WINDOW[1]:
+            raise measure.MeasureError(f"settled vref {settled:.4f} V outside its window on the {ramp} ramp")
+        if not LOOP_CURRENT_WINDOW[0] <= loop_current[-1] <= LOOP_CURRENT_WINDOW[1]:
+            raise measure.MeasureError(f"loop current {loop_current[-1]:.3g} A outside its window on the {ramp} ramp")
+        within = measure.settles_above(time, vref, settled, 0.02, vdd)
+        if time[-1] - ramp_end < 100e-6:
+            raise measure.MeasureError("hold after the ramp too short")
+        worst = within if worst is None else max(worst, within)
+    emit("vref_ok_vdd_v", worst)
+
+
+BENCHES = {"cycle": cycle, "current": current, "startup": startup}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit("usage: post.py " + "|".join(BENCHES))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[sys.argv[1]](folder)
+    except SimulationError as error:
+        sys.exit(f"error: {error}")
+    except measure.MeasureError as error:
+        note(f"no figure: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+"""Supply step from 1.8 V to 1.40 V in 10 ns after at least 2 us of release, at the code trimmed at 27 C."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from monitor import SAVED, Bench, emit, monitor, note, production_trim, run, supply  # noqa: E402
+
+STEP_AT = 40e-6
+
+
+def main():
+    bench = Bench()
+    code, _ = production_trim(bench)
+    points = [(0, 0), (20e-6, 1.8), (STEP_AT, 1.8), (STEP_AT + 10e-9, 1.40), (STEP_AT + 6e-6, 1.40)]
+    data = bench.simulate("step", supply(points) + monitor(code), f"tran 20n {STEP_AT + 6e-6:.9g}",
+                          SAVED, bench.temp)
+    time, vdd, rst = data["time"], data["v(VDD)"], data["v(RST_N)"]
+    try:
+        released, _ = measure.release(time, vdd, rst)
+        if released > STEP_AT - 2e-6:
+            raise measure.MeasureError(f"released only {(STEP_AT - released) * 1e6:.2f} us before the step")
+        asserted, _ = measure.assertion(time, vdd, rst, start=STEP_AT)
+    except measure.MeasureError as error:
+        note(f"no figure: {error}")
+        return
+    emit("code", code)
+    emit("t_assert_us", (asserted - STEP_AT) * 1e6)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Write cells/monrail_divider.sch: the res_xhigh_po string, its trim switches and their drivers."""
+
+import sys
+from pathlib import Path
+
+UNIT = "W=1.41 L=16"
+SWITCH_L = 0.2
+DRIVER_L = 0.5
+# width and fingers of the switch of each trim bit
+SWITCHES = {0: (48, 8), 1: (24, 4), 2: (12, 2), 3: (6, 1), 4: (3, 1)}
+# segments from VDD down
+ORDER = [0, 1, 2, 4, 3]
+UPPER_UNITS = 100
+LOWER_UNITS = 11
+ROW_UNITS = 16
+PITCH = 100
+
+PORTS = [("iopin", "VDD"), ("iopin", "VSS")] + [("ipin", f"TRIM{bit}") for bit in range(5)] + [("opin", "vdiv")]
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.count = {}
+
+    def name(self, prefix):
+        self.count[prefix] = self.count.get(prefix, 0) + 1
+        return f"{prefix}{self.count[prefix]}"
+
+    def label(self, x, y, net, flip=0):
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name={self.name('l')} lab={net}}}")
+
+    def text(self, words, x, y):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
+
+    def port(self, kind, net, y):
+        self.lines.append(f"C {{{kind}.sym}} -1400 {y} 0 0 {{name={self.name('p')} lab={net}}}")
+
+    def unit(self, x, y, top, bottom):
+        name = self.name("R")
+        self.lines.append(f"C {{sky130_fd_pr/res_xhigh_po.sym}} {x} {y} 0 0 "
+                          f"{{name={name} {UNIT} model=res_xhigh_po spiceprefix=X mult=1}}")
+        self.label(x, y - 30, top, 1)
+        self.label(x, y + 30, bottom, 1)
+        self.label(x - 20, y, "VSS")
+
+    def mos(self, kind, x, y, width, length, drain, gate, source, body, fingers=1):
+        name = self.name("M")
+        self.lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} W={width} L={length} nf={fingers} mult=1 model={kind} spiceprefix=X}}")
+        upper, lower = (source, drain) if kind.startswith("p") else (drain, source)
+        self.label(x + 20, y - 30, upper, 1)
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y + 30, lower, 1)
+        self.label(x + 20, y, body, 1)
+
+    def inverter(self, x, y, net_in, net_out):
+        self.mos("pfet_01v8", x, y, 0.42, DRIVER_L, net_out, net_in, "VDD", "VDD")
+        self.mos("nfet_01v8", x, y + 100, 0.42, DRIVER_L, net_out, net_in, "VSS", "VSS")
+
+    def series(self, x, y, top, bottom, count, prefix):
+        nets = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
+        for index in range(count):
+            row, column = divmod(index, ROW_UNITS)
+            self.unit(x + column * PITCH, y + row * 200, nets[index], nets[index + 1])
+
+    def parallel(self, x, y, top, bottom, count):
+        for index in range(count):
+            self.unit(x + index * PITCH, y, top, bottom)
+
+    def two_thirds(self, x, y, top, bottom, middle):
+        self.unit(x, y, top, bottom)
+        self.unit(x + PITCH, y, top, middle)
+        self.unit(x + 2 * PITCH, y, middle, bottom)
+
+
+def schematic():
+    sheet = Sheet()
+    for index, (kind, net) in enumerate(PORTS):
+        sheet.port(kind, net, -400 + 20 * index)
+    sheet.text("written by cells/divider_units.py, edit the script and not this file", -1400, -500)
+
+    # trim segments, switches and drivers
+    taps = ["VDD"] + [f"t{place + 1}" for place in range(5)]
+    for place, bit in enumerate(ORDER):
+        y = place * 400
+        width, fingers = SWITCHES[bit]
+        sheet.series(0, y, taps[place], taps[place + 1], 2 ** bit, f"s{bit}_")
+        sheet.text(f"bit {bit} segment, {2 ** bit} unit" + "s" * (bit > 0), 0, y - 90)
+        sheet.mos("pfet_01v8", -300, y, width, SWITCH_L, taps[place + 1], f"g{bit}", taps[place], "VDD", fingers)
+        sheet.text(f"bit {bit} switch, triode, W {width} = {2 ** (4 - bit)} x 3", -420, y + 50)
+        if bit < 4:
+            sheet.inverter(-900, y, f"TRIM{bit}", f"trim{bit}_n")
+            sheet.inverter(-600, y, f"trim{bit}_n", f"g{bit}")
+            sheet.text(f"bit {bit} driver, static buffer", -960, y + 150)
+        else:
+            sheet.inverter(-600, y, "TRIM4", "g4")
+            sheet.text("bit 4 driver, one inverter: the segment is in when TRIM4 is 0", -960, y + 150)
+    sheet.text("drivers: minimum W, L 0.5 because a pfet_01v8 at L 0.15 leaks\n"
+               "tens of nA at ff 85 C; no current flows once the code is set", -1000, -160)
+    sheet.text("switches: L 0.2 keeps the off leakage of the 16-unit switch at ff 85 C\n"
+               "near 0.1 nA (a few nA at L 0.15) with Ron still low at ss -40 C.\n"
+               "W halves from bit to bit, so Ron doubles as the segment does. Bit 4 sits\n"
+               "between bits 2 and 3: at the mid-scale step three switches near VDD and one\n"
+               "below bit 4 turn on, their gate drive averages that of bit 4, and\n"
+               "Ron0+Ron1+Ron2+Ron3-Ron4 stays near 0 at every corner", -600, -340)
+    sheet.text("unit: res_xhigh_po W 1.41 L 16, about 24 k, every unit identical so the ratio holds\n"
+               "over process; 127.5 units at the centre code, so a unit is 0.784 %. L 16 keeps the\n"
+               "distributed RC of the string, and with it the assertion delay, at a quarter of L 32", 0, -180)
+
+    # fixed legs
+    sheet.series(0, 2000, "t5", f"u{UPPER_UNITS}", UPPER_UNITS, "u")
+    sheet.two_thirds(0, 3400, f"u{UPPER_UNITS}", "vdiv", f"u{UPPER_UNITS + 1}")
+    sheet.parallel(0, 3800, "vdiv", f"l{LOWER_UNITS}", 3)
+    sheet.series(0, 4000, f"l{LOWER_UNITS}", "VSS", LOWER_UNITS, "l")
+    sheet.text(f"upper leg: {UPPER_UNITS} units and two thirds of a unit (one unit beside two)", 0, 1860)
+    sheet.text(f"lower leg: a third of a unit (three in parallel) and {LOWER_UNITS} units,\n"
+               f"{LOWER_UNITS} 1/3 of 128 units at code 00000 puts the untrimmed threshold near 1.55 V", 0, 3640)
+    return "\n".join(sheet.lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("monrail_divider.sch")
+    target.write_text(schematic())

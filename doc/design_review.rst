@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had only the
+specification and the plan and who worked concrete cases by hand. A second
+reading of the plan and the specification added the cases S1 to S5. The
+table keeps each case, its severity, the fix, and the test or run that covers
+it. "Not covered yet" means that no run of the project exercises the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - TRIM held in a register that RST_N clears. A die whose untrimmed
+       release lies above 1.65 V never boots, and a trimmed die cycles
+       between its two thresholds during a sag.
+     - Integration rule: TRIM comes from storage that RST_N never clears,
+       valid from VDD = 0.9 V (S1 removed the cold-start register from the
+       rule). Code 00000 is the centre of the range.
+     - ``function_typ`` and ``function`` (cycle bench at code 00000, every
+       corner); the rule is stated in the README. The datasheet is not
+       built yet.
+   * - R2
+     - serious
+     - Below the reference's working voltage vref collapses and reads as
+       "supply good"; a dip to 0.7 V leaves filt charged with nothing to
+       discharge it.
+     - NMOS clamp on filt, gated by ``ready_n``. ``ready_n`` is pulled up by
+       an always-on low-VT stack and pulled down only by a replica of the
+       comparator's tail and input (S2).
+     - ``hold_fast``, ``hold_slow``; project rows ``dip_assert`` and
+       ``dip_hold`` (dips to 0.7 V, every corner).
+   * - R3
+     - serious
+     - Load mismatch moves the hysteresis by about ±14 mV across seeds.
+     - Loads at a high inversion coefficient, drawn common-centroid.
+     - ``hysteresis``; project row ``hysteresis_seeds`` (ten seeds at −40
+       and 85 °C). The common-centroid layout is not built yet.
+   * - R4
+     - serious
+     - Uneven mid-scale step from switch resistance and unit mismatch.
+     - s = 0.785 %, units 1.41 µm wide, ΣRon(bits 0–3) − Ron4 kept near
+       zero by the switch widths and the segment order.
+     - ``trim_step``, ``trim_span`` (divider bench, every corner). The
+       per-seed step of ``make mc`` is not built yet.
+   * - R5
+     - serious
+     - pfet_01v8 thresholds near −1.06 V cut off the tail at 1.40 V, slow
+       and cold.
+     - Short-L PMOS (0.2 to 0.25 µm) for every device that carries
+       headroom; vref low.
+     - ``assert_time`` and ``startup`` at ss_cold. The crossing runs outside
+       CI are not done yet.
+   * - R6
+     - serious
+     - A res_xhigh_po bias resistor hides its temperature coefficient in
+       ngspice.
+     - The bias resistor is res_high_po.
+     - ``vth_fall_trimmed`` at −40 and 85 °C.
+   * - R7
+     - serious
+     - Figures that pass on a broken monitor (step from an asserted state,
+       a dead loop "within 2 %", a release on the first edge, a noise run
+       without ripple).
+     - Every bench prints a figure only when its precondition held.
+     - Bench definitions; measurement tests in ``tests/test_measure.py``.
+       The planted start-up fault is not built yet.
+   * - R8
+     - minor
+     - τ spans 160 to 380 ns in silicon.
+     - Rows must hold over that range.
+     - Not covered yet (runs with the filter resistor scaled by 0.87 and
+       1.18).
+   * - R9
+     - minor
+     - The trim reaches 1.54 V only from 1.375 to 1.750 V.
+     - Design centre 1.55 V; function rows hold 1.380 to 1.725 V.
+     - ``function_typ``, ``function``.
+   * - R10
+     - minor
+     - Errors in the threshold budget.
+     - Budget rewritten.
+     - ``vth_fall_trimmed``.
+   * - R11
+     - minor
+     - A code search at every temperature costs too much CPU time.
+     - Code from one 27 °C ramp and the trim law, with the code and its
+       neighbour across 1.54 V confirmed.
+     - The trim bench; about 20 s of CPU a run at tt.
+   * - R12
+     - minor
+     - One threshold-difference pair gives about 0.10 V, or 0.18 V with a
+       PTAT term.
+     - vref from one pair with a PTAT term. The term was sized for zero
+       drift, which puts vref at 0.141 V (tt), below the plan's 0.15 V. The
+       startup row's window for vref is 0.13 to 0.25 V.
+     - ``startup``.
+   * - S1
+     - serious
+     - A register cleared at a cold start holds 00000. A die with an
+       untrimmed falling threshold of 1.70 V then needs 1.73 V to release
+       and never boots at 1.65 V.
+     - The cold-start register was removed from the integration rule.
+       TRIM must come from fuses or from latches loaded from non-volatile
+       storage by hardware that does not depend on RST_N, valid from
+       VDD = 0.9 V.
+     - README integration rule. No run can cover it, because the storage is
+       outside the IP.
+   * - S2
+     - serious
+     - With the reset released, a sag held at 1.1 V, −40 °C starves the
+       comparator tail while the bias loop still runs, so a mirror of the
+       loop current keeps ``ready_n`` low and RST_N may stay high.
+     - ``ready_n`` is pulled down by a replica of the comparator tail and
+       input device, so it rises once the replica loses its headroom.
+     - Sags held at 0.9 to 1.4 V in the dip bench, every corner
+       (``dip_assert``).
+   * - S3
+     - serious
+     - A false early release on slow power-up also moves the 1 mV/µs
+       reference ramp, so the hold rows pass.
+     - The rising threshold comes from a ramp that turns back just below
+       the falling threshold; no figure unless it lies 20 to 50 mV above
+       it; RST_N must stay low from 0.9 V on the reference ramp.
+     - ``hold_fast``, ``hold_slow`` (powerup bench).
+   * - S4
+     - serious
+     - Step and noise at code 00000 test a margin that the trimmed part
+       does not have.
+     - Both benches first run the production trim at 27 °C for the same
+       process corner and fail when it fails.
+     - ``assert_time``, ``noise_immunity``.
+   * - S5
+     - serious
+     - A pull-up of a few nA has no current at 0.9 V, ss −40 °C, so the
+       clamp never turns on after a sag to 1.0 V.
+     - Four pfet_01v8_lvt of L = 20 µm in series, gate at VSS. They give
+       7 nA at VDD = 0.9 V, ss −40 °C (``ready_n`` at 0.6 V) and 0.28 µA at
+       1.8 V, tt. The ready pull-down was scaled to twice the pull-up at
+       ff 85 °C.
+     - Sags held at 0.9 and 1.0 V in the dip bench (``dip_assert``).

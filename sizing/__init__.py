@@ -1,0 +1,1 @@
+"""Transistor sizing by inversion coefficient, for the generic exercise process and for sky130."""

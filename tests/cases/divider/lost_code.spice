@@ -1,0 +1,20 @@
+* stand-in: the ideal ladder plus a node that has no operating point at code +7 (pins 00111)
+.subckt monrail_divider VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vdiv
+rsegment0 VDD n1 785
+rsegment1 n1 n2 1570
+rsegment2 n2 n3 3140
+rsegment3 n3 n4 6280
+rsegment4 n4 n5 12560
+* a segment is shorted while its bit of k = c + 16 is 0
+sbit0 VDD n1 VSS TRIM0 closed_low
+sbit1 n1 n2 VSS TRIM1 closed_low
+sbit2 n2 n3 VSS TRIM2 closed_low
+sbit3 n3 n4 VSS TRIM3 closed_low
+sbit4 n4 n5 TRIM4 VSS closed_high
+rupper n5 vdiv 75532.5
+rlower vdiv VSS 12300
+rstuck stuck VSS 1k
+bstuck stuck VSS i = (v(TRIM0, VSS) > 0.77 && v(TRIM1, VSS) > 0.77 && v(TRIM2, VSS) > 0.77 && v(TRIM3, VSS) < 0.77 && v(TRIM4, VSS) < 0.77) ? (v(stuck, VSS) > 0 ? 1m : -1m) : 0
+.model closed_low sw vt=-0.77 ron=1m roff=1e12
+.model closed_high sw vt=0.77 ron=1m roff=1e12
+.ends

@@ -1,0 +1,124 @@
+# monrail
+
+monrail is a power-on reset and brown-out detector, hard IP for the 1.8 V core
+domain of a SKY130 microcontroller. It runs from the supply that it watches,
+VDD, and holds the active-low reset RST_N asserted while VDD is below a
+trimmed falling threshold of 1.54 V, with 20 to 50 mV of hysteresis on the way
+up. Every block is transistors on the SKY130 PDK (sky130A), from 0 V of supply
+up, and every block fails towards reset.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────┬─────────────────────────────────────────────────┐
+  ┌────┴─────┐   ┌────┴───────┐ cs_out ┌──────────┐ filt ┌──────────┐   │
+  │ divider  │   │ comparator ├───────>│ deglitch ├─────>│ output   ├───┴─> RST_N
+  │ xhigh_po ├──>│ PMOS pair  │  vdiv  │ R, C and │      │ Schmitt  │
+  │ + trim   │   │ + CS stage │        │ clamp    │      │ + driver │
+  └────┬─────┘   └────┬───────┘        └────┬─────┘      └──────────┘
+  TRIM[4:0]           │ vref, pbias         │ ready_n
+                 ┌────┴─────────────────────┴──┐
+                 │ reference: beta-multiplier  │
+                 │ bias, start-up, ΔVT pair,   │
+                 │ replica ready detector      │
+                 └─────────────────────────────┘
+```
+
+The divider scales VDD to vdiv, which the comparator holds against vref, the
+threshold difference of nfet_01v8 and nfet_01v8_lvt. The comparator's
+common-source stage drives the deglitch filter, whose node filt is high only
+while the supply is good, and the output block squares filt with a Schmitt
+trigger and drives RST_N. A clamp in the deglitch cell holds filt at VSS while
+`ready_n` is high. `ready_n` is pulled up by an always-on low-VT stack and
+pulled down only by a replica of the comparator's tail and input device, so
+reset is held wherever the comparator has no headroom.
+
+## Results
+
+Every figure below is from a schematic simulation (no layout exists yet) by
+`signoff sim signoff/models.toml BENCH --corner CORNER --samples 0`, without
+mismatch. Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C, high R and C),
+ff_hot (1.98 V, 85 °C, low R and C). The locked limits are the
+specification's; rows marked "project" are the design review's own.
+
+RESULTS_TABLE
+
+The open rows and the parts not built yet are listed in `signoff/pending`,
+which CI prints.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD | supply | monitored 1.8 V core supply, 1.65 to 1.98 V in operation |
+| VSS | ground | core ground |
+| TRIM4..TRIM0 | input, static | trim code, two's complement, 00000 at power-up |
+| RST_N | output | reset, active low, push-pull, low from VDD = 0.9 V up to the threshold |
+
+The trim code c from −16 to +15 sets the falling threshold to
+Vth0 · (1 + (c + ½) · 0.785 %), where Vth0 is the die's own centre threshold.
+Production picks the code at 27 °C whose falling threshold on a 1 mV/µs ramp
+lies nearest 1.54 V.
+
+## Integration rule
+
+TRIM must come from fuses, or from latches loaded from non-volatile storage by
+hardware that does not depend on RST_N, and it must be valid from
+VDD = 0.9 V. A register that RST_N clears, or one cleared at a cold start,
+is not allowed: it holds 00000 whenever the reset acts, so a die whose
+untrimmed release lies above the supply never boots, and a trimmed die cycles
+between its two thresholds during a sag.
+
+## Use
+
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice,
+xschem, Python 3 with NumPy, pytest and matplotlib, and the sign-off command
+`signoff`, which judges every row of the specification. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
+failure stands in `signoff/pending`.
+
+On a fresh machine:
+
+```
+bash .ci/run      # installs the Python packages, then runs make check
+make typ          # the whole monitor on transistors at the typical corner
+```
+
+| command | what it does |
+|---|---|
+| `make netlist` | netlists the five leaf schematics with xschem into build/netlist |
+| `make size` | W, L, inversion coefficient and intended current of every analog transistor |
+| `make typ` | every bench once at the typical corner, without mismatch |
+| `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
+| `make mc` | the trim bench over the ten mismatch seeds at the typical corner |
+| `make trim` | the 27 °C production trim at each corner |
+| `make check` | what CI runs: netlists, unit tests, `signoff run`, the pending list |
+| `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; they fail and say so |
+
+## Design notes
+
+The leaves are xschem schematics in `cells/`, one block a file, with the
+reason for each size beside the device. The divider and comparator contain
+long regular arrays, so short scripts beside them type the schematics out.
+The top, `spice/monrail.spice`, is hand-written SPICE and carries the
+estimated wire loads between the blocks. The specification asks for no
+digital logic: TRIM is static and its polarity inverters are transistors in
+the divider, so there is no RTL and no OpenROAD flow.
+
+Every analog transistor is sized by the inversion coefficient. `sizing/`
+extracts the slope factor and the square specific current of nfet_01v8,
+nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners from ngspice,
+and `sizing/design.toml` holds the intended current and inversion coefficient
+of every device. `python3 sizing/cs.py` solves the common-source cases of
+"Fundamentals of Analog & Mixed Signal VLSI Design, Exercise 5" (C. Enz, EPFL),
+Table 1 and Problems 1 to 6, which the unit tests check.
+
+The benches are in `benches/`. `divider`, `cycle`, `current` and `startup` are
+plain ngspice decks. `trim`, `step`, `noise`, `powerup` and `dip` are command
+benches, because their stimulus depends on the circuit: the step and noise
+runs first repeat the production trim at 27 °C, and the hold rows take their
+rising threshold from a ramp that turns back just below the falling
+threshold. Each bench prints a figure only when its precondition held.
+
+The design review of the plan and its cases are in `doc/design_review.rst`,
+and each design failure met so far is in `doc/failures.md`.
