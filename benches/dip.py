@@ -51,9 +51,12 @@ def main():
             note(f"no figure: {error}")
             return
         worst_assert = t_assert if worst_assert is None else max(worst_assert, t_assert)
+        line = f"{name}: asserted {t_assert:.3f} us after the fall began"
         if again is not None:
             margin = (again - rising) * 1e3
             worst_margin = margin if worst_margin is None else min(worst_margin, margin)
+            line += f", released at {again:.4f} V, {margin:+.1f} mV from the rising threshold"
+        note(line)
     emit("t_assert_us", worst_assert)
     emit("margin_mv", worst_margin)
 

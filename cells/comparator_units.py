@@ -72,7 +72,7 @@ def schematic():
         sheet.text(f"{role}, {count}{' and a half' if half else ''} units", x - 20, -320)
     sheet.text(f"units W {LOAD_UNIT['width']} L {LOAD_UNIT['length']} in series; beta = "
                f"{DIODE_UNITS}/{CROSS_UNITS}.5 sets 37 mV of hysteresis at VDD", 820, -280)
-    sheet.text("IC about 25 at the trip, low gm/ID against load mismatch", 820, -250)
+    sheet.text("IC about 13 at the trip (135 nA a stack), low gm/ID against load mismatch", 820, -250)
 
     sheet.text("common-source stage", 1180, -960, 0.3)
     for index in range(2):

@@ -637,7 +637,7 @@ C {lab_pin.sym} 620 2580 0 1 {name=l491 lab=VSS}
 C {lab_pin.sym} 620 2550 0 1 {name=l492 lab=VSS}
 T {diode, 29 units} 580 -320 0 0 0.2 0.2 {}
 T {units W 0.42 L 0.6 in series; beta = 29/28.5 sets 37 mV of hysteresis at VDD} 820 -280 0 0 0.2 0.2 {}
-T {IC about 25 at the trip, low gm/ID against load mismatch} 820 -250 0 0 0.2 0.2 {}
+T {IC about 13 at the trip (135 nA a stack), low gm/ID against load mismatch} 820 -250 0 0 0.2 0.2 {}
 T {common-source stage} 1180 -960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -850 0 0 {name=ML1 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -880 0 1 {name=l493 lab=VDD}

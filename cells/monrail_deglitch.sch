@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=cs_out}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=filt}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=ready_n}
+C {ipin.sym} -400 -260 0 0 {name=p3 lab=ready_n}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=VSS}
 T {filter} 0 -340 0 0 0.3 0.3 {}
@@ -20,31 +20,9 @@ C {lab_pin.sym} 0 -90 0 1 {name=l4 lab=filt}
 C {lab_pin.sym} 0 -30 0 1 {name=l5 lab=VSS}
 T {0.49 pF, tau 250 ns with RF} 20 -60 0 0 0.2 0.2 {}
 T {clamp} 400 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MC W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -60 0 0 {name=MC W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l6 lab=filt}
 C {lab_pin.sym} 380 -60 0 0 {name=l7 lab=ready_n}
 C {lab_pin.sym} 420 -30 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 420 -60 0 1 {name=l9 lab=VSS}
-T {switch; holds filt at VSS while ready_n is high; one NMOS threshold, so it works at 0.9 V} 440 -20 0 0 0.2 0.2 {}
-T {pull-up of ready_n} 800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -260 0 0 {name=MU1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -290 0 1 {name=l10 lab=VDD}
-C {lab_pin.sym} 780 -260 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 820 -230 0 1 {name=l12 lab=pu1}
-C {lab_pin.sym} 820 -260 0 1 {name=l13 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=MU2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -190 0 1 {name=l14 lab=pu1}
-C {lab_pin.sym} 780 -160 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 820 -130 0 1 {name=l16 lab=pu2}
-C {lab_pin.sym} 820 -160 0 1 {name=l17 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -60 0 0 {name=MU3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -90 0 1 {name=l18 lab=pu2}
-C {lab_pin.sym} 780 -60 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 820 -30 0 1 {name=l20 lab=pu3}
-C {lab_pin.sym} 820 -60 0 1 {name=l21 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 40 0 0 {name=MU4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 10 0 1 {name=l22 lab=pu3}
-C {lab_pin.sym} 780 40 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 820 70 0 1 {name=l24 lab=ready_n}
-C {lab_pin.sym} 820 40 0 1 {name=l25 lab=VDD}
-T {IC 95, 280 nA at 1.8 V; always on, low-VT so it still conducts at 0.9 V, ss -40 C; four in series limit the current at 1.8 V} 840 100 0 0 0.2 0.2 {}
+T {switch, low-VT: holds filt at VSS while ready_n is high, and still turns on with ready_n at 0.7 V, ss -40 C; leaks under 1 nA with ready_n at 60 mV} 440 -20 0 0 0.2 0.2 {}

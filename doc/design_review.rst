@@ -32,9 +32,10 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - Below the reference's working voltage vref collapses and reads as
        "supply good"; a dip to 0.7 V leaves filt charged with nothing to
        discharge it.
-     - NMOS clamp on filt, gated by ``ready_n``. ``ready_n`` is pulled up by
-       an always-on low-VT stack and pulled down only by a replica of the
-       comparator's tail and input (S2).
+     - NMOS clamp on filt, gated by ``ready_n``. ``ready_n`` is a current
+       comparator: a replica of the comparator's tail and input device pulls
+       it down against half a mirror unit and a low-VT keeper, and the pull-down
+       is open while the loop is off (S2, S5).
      - ``hold_fast``, ``hold_slow``; project rows ``dip_assert`` and
        ``dip_hold`` (dips to 0.7 V, every corner).
    * - R3
@@ -118,8 +119,12 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - With the reset released, a sag held at 1.1 V, −40 °C starves the
        comparator tail while the bias loop still runs, so a mirror of the
        loop current keeps ``ready_n`` low and RST_N may stay high.
-     - ``ready_n`` is pulled down by a replica of the comparator tail and
-       input device, so it rises once the replica loses its headroom.
+     - ``ready_n`` is pulled down 1:1 by a replica of one tail unit in series
+       with one input device of the pair (same W and L, gate at vref),
+       against half a mirror unit, so it rises once the replica carries less
+       than half its current. The first replica, a short input device and a
+       4:1 pull-down, did not: held sags at 0.7 to 0.9 V left RST_N high
+       (see the design failures).
      - Sags held at 0.9 to 1.4 V in the dip bench, every corner
        (``dip_assert``).
    * - S3
@@ -141,8 +146,11 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - serious
      - A pull-up of a few nA has no current at 0.9 V, ss −40 °C, so the
        clamp never turns on after a sag to 1.0 V.
-     - Four pfet_01v8_lvt of L = 20 µm in series, gate at VSS. They give
-       7 nA at VDD = 0.9 V, ss −40 °C (``ready_n`` at 0.6 V) and 0.28 µA at
-       1.8 V, tt. The ready pull-down was scaled to twice the pull-up at
-       ff 85 °C.
+     - The pull-up is half a standard-VT mirror unit, which conducts whenever
+       the loop runs or the start-up kick pulls pbias low, plus a keeper of
+       four pfet_01v8_lvt of L = 20 µm in series with the gate at pbias
+       (8 to 12 nA at the three corners), which still conducts at 0.7 V,
+       ss −40 °C. The clamp is nfet_01v8_lvt so it turns on there too. An
+       earlier always-on low-VT pull-up with the gate at VSS carried 0.18 to
+       0.42 µA, as much as the replica, and was removed.
      - Sags held at 0.9 and 1.0 V in the dip bench (``dip_assert``).

@@ -12,6 +12,10 @@ A design table is TOML with one [[transistor]] per device:
     id = 200e-9              # intended drain current, A
     ic = 0.1                 # intended inversion coefficient
 
+A unit of a stack of equal devices in series, drains to sources with one
+gate, takes series = N (the number of units, 1 if omitted): its id and ic are
+those of the stack, whose length is N times the drawn L of each unit.
+
 A device that is never biased in saturation has kind = "switch" (a triode
 switch, or a start-up device that is off in operation) or kind = "logic" (a
 static CMOS gate) and no id or ic. Its model and L are still checked.
@@ -81,6 +85,12 @@ def read_design(path):
             row[name] = value
         row["l"] = positive(entry, "l", number)
 
+        series = entry.get("series", 1)
+        if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+            raise DesignError(f"transistor {number}: series = {series!r} must be a whole number "
+                              f"of at least 1")
+        row["series"] = series
+
         row["kind"] = entry.get("kind", "ic")
         if row["kind"] not in KINDS:
             raise DesignError(f"transistor {number}: kind {row['kind']!r} is not one of "
@@ -94,7 +104,7 @@ def read_design(path):
                 raise DesignError(f"transistor {number}: a {row['kind']} takes no "
                                   f"{' or '.join(present)}")
 
-        unknown = sorted(set(entry) - set(TEXT_FIELDS) - set(SIZING_FIELDS) - {"l", "kind"})
+        unknown = sorted(set(entry) - set(TEXT_FIELDS) - set(SIZING_FIELDS) - {"l", "kind", "series"})
         if unknown:
             raise DesignError(f"transistor {number}: unknown keys {', '.join(unknown)}")
         key = (row["cell"], row["device"])
@@ -130,10 +140,11 @@ def compare(row, drawn, corner, params):
     if row["kind"] != "ic":
         return None
 
+    length = row["l"] * row["series"]
     try:
-        row["w_sized"] = device.size(row["model"], row["l"], row["id"], row["ic"], corner,
+        row["w_sized"] = device.size(row["model"], length, row["id"], row["ic"], corner,
                                      params, drawn.total_fingers)
-        row["ic_drawn"] = device.inversion_coefficient(row["model"], row["l"], drawn.total_width,
+        row["ic_drawn"] = device.inversion_coefficient(row["model"], length, drawn.total_width,
                                                        row["id"], corner, params,
                                                        drawn.total_fingers)
     except (KeyError, ValueError) as error:

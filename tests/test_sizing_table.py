@@ -145,6 +145,21 @@ def test_table_kinds(tmp_path, capsys):
     assert "warning: example_comparator: M3, M4, M5 not in the design table" in output.out
 
 
+def test_table_series_stack(tmp_path, capsys):
+    # M3 (lvt, W 1, L 0.5) as one unit of a stack of two: the stack is 1 um
+    # long, so 500 nA at IC 1 needs W_eff = 0.5 uA / (1 * 0.5 uA) * 0.98 um =
+    # 0.98 um, or 1.02 um drawn; a unit taken alone would need 0.52 um
+    design = tmp_path / "design.toml"
+    design.write_text(
+        'transistor = [\n'
+        '  { cell = "example_comparator", device = "M3", model = "nfet_01v8_lvt", l = 0.5, '
+        'series = 2, id = 500e-9, ic = 1 },\n'
+        ']\n')
+    code, rows, output = run_table(tmp_path, capsys, design=design)
+    assert code == 0
+    assert (rows["M3"][3], rows["M3"][5], rows["M3"][8], rows["M3"][-1]) == ("1.00", "1.02", "1.02", "ok")
+
+
 ROW = 'cell = "a", device = "M1", model = "nfet_01v8", l = 1.0'
 
 
@@ -162,6 +177,8 @@ ROW = 'cell = "a", device = "M1", model = "nfet_01v8", l = 1.0'
      "listed twice"),
     (f"transistor = [{{ {ROW}, id = -1e-6, ic = 1 }}]\n", "must be positive"),
     ("\x00\x01 garbage", "not valid TOML"),
+    (f"transistor = [{{ {ROW}, id = 1e-6, ic = 1, series = 0 }}]\n", "series = 0"),
+    (f"transistor = [{{ {ROW}, id = 1e-6, ic = 1, series = 1.5 }}]\n", "series = 1.5"),
 ])
 def test_table_bad_design(tmp_path, capsys, text, message):
     design = tmp_path / "design.toml"

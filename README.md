@@ -29,9 +29,12 @@ threshold difference of nfet_01v8 and nfet_01v8_lvt. The comparator's
 common-source stage drives the deglitch filter, whose node filt is high only
 while the supply is good, and the output block squares filt with a Schmitt
 trigger and drives RST_N. A clamp in the deglitch cell holds filt at VSS while
-`ready_n` is high. `ready_n` is pulled up by an always-on low-VT stack and
-pulled down only by a replica of the comparator's tail and input device, so
-reset is held wherever the comparator has no headroom.
+`ready_n` is high. `ready_n` is the output of a current comparator in the
+reference: a replica of one comparator tail unit in series with one input
+device pulls it down, half a mirror unit and a low-VT keeper pull it up, so
+`ready_n` rises, and reset is held, wherever the comparator's input pair has
+lost half its current. The pull-down is open while the bias loop is off, so
+the start-up kick also reads as not ready.
 
 ## Results
 

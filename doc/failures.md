@@ -31,3 +31,29 @@ diode MN1 as its standard-VT side and three low-VT units of the same size,
 so vref is 0.141 V and moves by less than 0.5 mV from −40 to 85 °C. The
 separate branch was removed, which saves 0.2 µA. vref now lies below the
 0.15 V that the plan gave, and the divider ratio was scaled to it.
+
+## Held sags and dips read as "supply good"
+
+The dip bench found RST_N high with VDD held at 0.7 to 0.9 V (tt and
+ss −40 °C) and a release at 0.93 V on the way back from a dip. Below about
+1 V, pbias falls to near VSS, because MP2 can no longer carry the unit
+current, so every pbias mirror is fully on. The ready replica then carried
+its full current and the pull-down of `ready_n` was four times the unit
+against a pull-up of a few nA, so `ready_n` stayed low and the clamp off,
+while the comparator's latch held its last state and the common-source load
+kept filt high. Three changes that kept this structure did nothing (the
+clamp at W = 2 µm, L = 0.15 µm with a stack of two pull-ups; a pbias unit
+as pull-up with six pull-down units; the kick device at L = 8 µm).
+
+The fix makes `ready_n` a current comparator in the reference. The replica is
+one tail unit in series with one input device of the pair (same W and L, gate
+at vref), so it starves exactly when the pair does. Its diode MN6 and the 1:1
+mirror MN7 pull `ready_n` down against half a mirror unit (two units in
+series), so `ready_n` rises once the replica carries less than half its
+current. A switch gated by `nb` opens the mirror while the loop is off, so
+the start-up kick, which pulls pbias low, reads as not ready. A low-VT keeper
+(four pfet_01v8_lvt of L = 20 µm, gate at pbias, 8 to 12 nA) still conducts at
+0.7 V, ss −40 °C, and the clamp is now nfet_01v8_lvt, so it turns on there
+too. The always-on pull-up of the deglitch cell, 0.18 to 0.42 µA, was
+removed: it was as large as the replica current. Held sags at 0.7 and 0.9 V
+now assert at tt and ss −40 °C in a debug run of the whole monitor.
