@@ -51,6 +51,10 @@ layout pex model datasheet:
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# what CI runs: every configuration in signoff/, whole, then the open items
 check: netlist test
-	signoff run $(CONFIG)
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; cat signoff/pending

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 TAIL_UNITS = 3
-PAIR = dict(width=20, length=2, fingers=2)
+PAIR = dict(width=12, length=2, fingers=2)
 LOAD_UNIT = dict(width=0.42, length=0.6)
 DIODE_UNITS = 29
 # the cross-coupled stacks end in one unit of twice the width, half a unit of length
@@ -45,14 +45,14 @@ def schematic():
     sheet.text("tail, three pbias units", -20, -960, 0.3)
     for index in range(TAIL_UNITS):
         sheet.fet("pfet_01v8", f"MT{index + 1}", 200 * index, -850, "tail", "pbias", "VDD", "VDD", 2, 0.25)
-    sheet.text("IC 0.14, 180 nA each at tt, reference mirror unit (600 nA nominal tail)", 620, -870)
+    sheet.text("IC 0.14, 180 nA each at tt, reference mirror unit (540 nA tail); more tail current cuts the hysteresis at ff 85 C", 620, -870)
 
     sheet.text("input pair", -20, -660, 0.3)
     for index in range(2):
         for side, gate, x in (("A", "vdiv", 200 * index), ("B", "vref", 400 + 200 * index)):
             sheet.fet("pfet_01v8", f"MP{side}{index + 1}", x, -550, f"out{side.lower()}", gate, "tail", "VDD",
                       PAIR["width"], PAIR["length"], PAIR["fingers"])
-    sheet.text("IC 0.08, 270 nA per side, weak inversion, gm/ID near 18 /V", 820, -580)
+    sheet.text("IC 0.13, 270 nA per side, weak inversion; W 12 (not 20) halves the load on vdiv so a step to 1.40 V asserts within 2 us at ss -40 C", 820, -580)
     sheet.text("L 2: the drain conductance of a short pair cancels the hysteresis", 820, -550)
 
     sheet.text("loads: diode stacks against cross-coupled stacks", -20, -360, 0.3)

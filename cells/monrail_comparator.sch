@@ -27,29 +27,29 @@ C {lab_pin.sym} 420 -880 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -850 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 420 -820 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 420 -850 0 1 {name=l12 lab=VDD}
-T {IC 0.14, 180 nA each at tt, reference mirror unit (600 nA nominal tail)} 620 -870 0 0 0.2 0.2 {}
+T {IC 0.14, 180 nA each at tt, reference mirror unit (540 nA tail); more tail current cuts the hysteresis at ff 85 C} 620 -870 0 0 0.2 0.2 {}
 T {input pair} -20 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -550 0 0 {name=MPA1 W=20 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -550 0 0 {name=MPA1 W=12 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 -550 0 0 {name=l14 lab=vdiv}
 C {lab_pin.sym} 20 -520 0 1 {name=l15 lab=outa}
 C {lab_pin.sym} 20 -550 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -550 0 0 {name=MPB1 W=20 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -550 0 0 {name=MPB1 W=12 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -580 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 380 -550 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 420 -520 0 1 {name=l19 lab=outb}
 C {lab_pin.sym} 420 -550 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -550 0 0 {name=MPA2 W=20 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -550 0 0 {name=MPA2 W=12 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -580 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 180 -550 0 0 {name=l22 lab=vdiv}
 C {lab_pin.sym} 220 -520 0 1 {name=l23 lab=outa}
 C {lab_pin.sym} 220 -550 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=MPB2 W=20 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=MPB2 W=12 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -580 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 580 -550 0 0 {name=l26 lab=vref}
 C {lab_pin.sym} 620 -520 0 1 {name=l27 lab=outb}
 C {lab_pin.sym} 620 -550 0 1 {name=l28 lab=VDD}
-T {IC 0.08, 270 nA per side, weak inversion, gm/ID near 18 /V} 820 -580 0 0 0.2 0.2 {}
+T {IC 0.13, 270 nA per side, weak inversion; W 12 (not 20) halves the load on vdiv so a step to 1.40 V asserts within 2 us at ss -40 C} 820 -580 0 0 0.2 0.2 {}
 T {L 2: the drain conductance of a short pair cancels the hysteresis} 820 -550 0 0 0.2 0.2 {}
 T {loads: diode stacks against cross-coupled stacks} -20 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MDA1 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

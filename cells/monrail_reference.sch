@@ -130,24 +130,29 @@ C {lab_pin.sym} 880 500 0 0 {name=l94 lab=pbias}
 C {lab_pin.sym} 920 530 0 1 {name=l95 lab=rt}
 C {lab_pin.sym} 920 500 0 1 {name=l96 lab=VDD}
 T {IC 0.15, 200 nA, one tail unit; leaves saturation with the tail of the comparator} 940 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 620 0 0 {name=MP6 W=20 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 620 0 0 {name=MP6 W=18 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 590 0 1 {name=l97 lab=rt}
 C {lab_pin.sym} 880 620 0 0 {name=l98 lab=vref}
 C {lab_pin.sym} 920 650 0 1 {name=l99 lab=rd}
 C {lab_pin.sym} 920 620 0 1 {name=l100 lab=VDD}
-T {IC 0.1, 200 nA; one input device of the pair at vref, same W and L, so it starves when the pair does} 940 600 0 0 0.2 0.2 {}
+T {IC 0.13, 200 nA; an input device of the pair at vref, same L and current density (W 12 at 135 nA), so it starves when the pair does} 940 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=MN6 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l101 lab=rd}
 C {lab_pin.sym} 880 780 0 0 {name=l102 lab=rd}
 C {lab_pin.sym} 920 810 0 1 {name=l103 lab=rn}
 C {lab_pin.sym} 920 780 0 1 {name=l104 lab=VSS}
 T {IC 0.28, 200 nA, diode} 940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 780 0 0 {name=MN7 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 780 0 0 {name=MN7a W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 750 0 1 {name=l105 lab=ready_n}
 C {lab_pin.sym} 1080 780 0 0 {name=l106 lab=rd}
 C {lab_pin.sym} 1120 810 0 1 {name=l107 lab=rn}
 C {lab_pin.sym} 1120 780 0 1 {name=l108 lab=VSS}
-T {IC 0.28, 1:1 with MN6: sinks the replica current} 1140 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=MN7b W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 1 {name=l201 lab=ready_n}
+C {lab_pin.sym} 1240 780 0 0 {name=l202 lab=rd}
+C {lab_pin.sym} 1280 810 0 1 {name=l203 lab=rn}
+C {lab_pin.sym} 1280 780 0 1 {name=l204 lab=VSS}
+T {IC 0.28, 2:1 with MN6: sinks twice the replica current against the pull-ups} 1140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 920 0 0 {name=MN8 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 890 0 1 {name=l109 lab=rn}
 C {lab_pin.sym} 980 920 0 0 {name=l110 lab=nb}
@@ -164,25 +169,10 @@ C {lab_pin.sym} 1320 590 0 1 {name=l117 lab=pu}
 C {lab_pin.sym} 1280 620 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 1320 650 0 1 {name=l119 lab=ready_n}
 C {lab_pin.sym} 1320 620 0 1 {name=l120 lab=VDD}
-T {two mirror units in series: 100 nA, half the unit; ready_n rises once the replica carries less than half its current, and MP7a shields MP7b from the swing of ready_n} 1340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP8a W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {two mirror units in series: 100 nA, half the unit; MP7a shields MP7b from the swing of ready_n} 1340 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP8 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1480 500 0 0 {name=l122 lab=pbias}
-C {lab_pin.sym} 1520 530 0 1 {name=l123 lab=k1}
+C {lab_pin.sym} 1520 530 0 1 {name=l123 lab=ready_n}
 C {lab_pin.sym} 1520 500 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 500 0 0 {name=MP8b W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 470 0 1 {name=l125 lab=k1}
-C {lab_pin.sym} 1640 500 0 0 {name=l126 lab=pbias}
-C {lab_pin.sym} 1680 530 0 1 {name=l127 lab=k2}
-C {lab_pin.sym} 1680 500 0 1 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 500 0 0 {name=MP8c W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 470 0 1 {name=l129 lab=k2}
-C {lab_pin.sym} 1800 500 0 0 {name=l130 lab=pbias}
-C {lab_pin.sym} 1840 530 0 1 {name=l131 lab=k3}
-C {lab_pin.sym} 1840 500 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 500 0 0 {name=MP8d W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2000 470 0 1 {name=l133 lab=k3}
-C {lab_pin.sym} 1960 500 0 0 {name=l134 lab=pbias}
-C {lab_pin.sym} 2000 530 0 1 {name=l135 lab=ready_n}
-C {lab_pin.sym} 2000 500 0 1 {name=l136 lab=VDD}
-T {low-VT keeper, four in series in strong inversion (IC above 10), 8 to 12 nA at the three corners; still conducts at VDD = 0.7 V, ss -40 C, where the standard-VT units are off, so ready_n rises within 1 us of a dip} 1500 560 0 0 0.2 0.2 {}
+T {low-VT keeper, strong inversion, 60 to 90 nA at the three corners; with half a unit against twice the replica, ready_n rises below 0.36 to 0.51 of the unit current; L 12 keeps its channel transit near 50 ns, and it still conducts at VDD = 0.7 V, ss -40 C, where the standard-VT units are off} 1500 560 0 0 0.2 0.2 {}

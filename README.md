@@ -75,7 +75,7 @@ between its two thresholds during a sag.
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice,
-xschem, Python 3 with NumPy, pytest and matplotlib, and the sign-off command
+xschem, Python 3 with NumPy and pytest, and the sign-off command
 `signoff`, which judges every row of the specification. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
@@ -83,7 +83,7 @@ failure stands in `signoff/pending`.
 On a fresh machine:
 
 ```
-bash .ci/run      # installs the Python packages, then runs make check
+bash .ci/run      # installs make, pip, pytest and NumPy where missing, then runs make check
 make typ          # the whole monitor on transistors at the typical corner
 ```
 
