@@ -1,4 +1,4 @@
-"""Brown-outs from a confirmed release: dips to 0.7 V and back, and sags held from 0.9 to 1.4 V, code 00000."""
+"""Brown-outs from a confirmed release: dips to 0.7 V and back, and sags held from 0.9 to 1.4 V, at the code trimmed at 27 C."""
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from monitor import SAVED, Bench, emit, monitor, note, run, supply, thresholds  # noqa: E402
+from monitor import SAVED, Bench, emit, monitor, note, production_trim, run, supply, thresholds_at_run  # noqa: E402
 
 DIP_AT = 40e-6
 HOLD = 10e-6
@@ -15,7 +15,7 @@ RETURNS = (10e-9, 1e-6, 100e-6)
 SAGS = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
 
 
-def brown_out(bench, name, low, fall, back):
+def brown_out(bench, code, name, low, fall, back):
     bottom_end = DIP_AT + fall + HOLD
     points = [(0, 0), (20e-6, 1.8), (DIP_AT, 1.8), (DIP_AT + fall, low), (bottom_end, low)]
     end = bottom_end
@@ -24,7 +24,7 @@ def brown_out(bench, name, low, fall, back):
         points.append((end, 1.8))
     end += 20e-6 if back is not None else 0
     points.append((end, points[-1][1]))
-    data = bench.simulate(name, supply(points) + monitor(0), f"tran 50n {end:.9g}", SAVED)
+    data = bench.simulate(name, supply(points) + monitor(code), f"tran 50n {end:.9g}", SAVED)
     time, vdd, rst = data["time"], data["v(VDD)"], data["v(RST_N)"]
     released, _ = measure.release(time, vdd, rst)
     if released > DIP_AT - 2e-6:
@@ -40,13 +40,15 @@ def brown_out(bench, name, low, fall, back):
 
 def main():
     bench = Bench()
-    rising, _ = thresholds(bench, 0)
+    code, at_27 = production_trim(bench)
+    emit("code", code)
+    rising, _ = thresholds_at_run(bench, code, at_27[code])
     worst_assert, worst_margin = None, None
     cases = [(f"dip_{fall * 1e9:g}ns_{back * 1e9:g}ns", 0.7, fall, back) for fall in FALLS for back in RETURNS]
     cases += [(f"sag_{low:g}v", low, 1e-6, None) for low in SAGS]
     for name, low, fall, back in cases:
         try:
-            t_assert, again = brown_out(bench, name, low, fall, back)
+            t_assert, again = brown_out(bench, code, name, low, fall, back)
         except measure.MeasureError as error:
             note(f"no figure: {error}")
             return

@@ -247,6 +247,20 @@ def thresholds(bench, code, guess=None, temp=None):
     return fine_thresholds(bench, code, guess, temp)
 
 
+def thresholds_at_run(bench, code, measured_27):
+    """(rising, falling) at the run's own temperature: the 27 C figures when
+    the run is at 27 C, else a fine search near the 27 C falling threshold,
+    and a coarse one first if it lies outside that window."""
+    from measure import MeasureError
+
+    if bench.temp == 27:
+        return measured_27
+    try:
+        return fine_thresholds(bench, code, measured_27[1], bench.temp, "fine_run_temp")
+    except MeasureError:
+        return thresholds(bench, code, temp=bench.temp)
+
+
 def production_trim(bench, temp=27):
     """The code that production picks at 27 C: one untrimmed ramp, the trim
     law, then the code and its neighbour across the target confirmed.

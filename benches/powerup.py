@@ -1,4 +1,4 @@
-"""Reset held from 0.9 V to the threshold on 0 to 1.8 V ramps of 1 us and 100 us, code 00000."""
+"""Reset held from 0.9 V to the threshold on 0 to 1.8 V ramps of 1 us and 100 us, at the code trimmed at 27 C."""
 
 import sys
 from pathlib import Path
@@ -6,14 +6,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from monitor import SAVED, Bench, emit, monitor, note, run, supply, thresholds  # noqa: E402
+from monitor import SAVED, Bench, emit, monitor, note, production_trim, run, supply, thresholds_at_run  # noqa: E402
 
 HYSTERESIS_WINDOW = (0.020, 0.050)
 
 
-def first_release(bench, rise_time):
+def first_release(bench, code, rise_time):
     end = rise_time + 20e-6
-    data = bench.simulate(f"ramp_{rise_time * 1e6:g}us", supply([(0, 0), (rise_time, 1.8), (end, 1.8)]) + monitor(0),
+    data = bench.simulate(f"ramp_{rise_time * 1e6:g}us", supply([(0, 0), (rise_time, 1.8), (end, 1.8)]) + monitor(code),
                           f"tran {min(rise_time / 500, 20e-9):.3g} {end:.9g}", SAVED)
     _, vdd = measure.release(data["time"], data["v(VDD)"], data["v(RST_N)"])
     return vdd
@@ -21,14 +21,16 @@ def first_release(bench, rise_time):
 
 def main():
     bench = Bench()
-    rising, falling = thresholds(bench, 0)
+    code, at_27 = production_trim(bench)
+    emit("code", code)
+    rising, falling = thresholds_at_run(bench, code, at_27[code])
     if not HYSTERESIS_WINDOW[0] <= rising - falling <= HYSTERESIS_WINDOW[1]:
         note(f"no figure: reference rising threshold {rising:.4f} V is not 20 to 50 mV above the falling {falling:.4f} V")
         return
     emit("vth_rise_ref_v", rising)
     for label, rise_time in (("fast", 1e-6), ("slow", 100e-6)):
         try:
-            vdd = first_release(bench, rise_time)
+            vdd = first_release(bench, code, rise_time)
         except measure.MeasureError as error:
             note(f"no {label} figure: {error}")
             continue

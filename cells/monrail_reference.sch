@@ -153,12 +153,12 @@ C {lab_pin.sym} 1240 780 0 0 {name=l202 lab=rd}
 C {lab_pin.sym} 1280 810 0 1 {name=l203 lab=rn}
 C {lab_pin.sym} 1280 780 0 1 {name=l204 lab=VSS}
 T {IC 0.28, 2:1 with MN6: sinks twice the replica current against the pull-ups} 1140 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 920 0 0 {name=MN8 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 920 0 0 {name=MN8 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 890 0 1 {name=l109 lab=rn}
 C {lab_pin.sym} 980 920 0 0 {name=l110 lab=nb}
 C {lab_pin.sym} 1020 950 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1020 920 0 1 {name=l112 lab=VSS}
-T {switch, 16 times MN1 in W/L at the gate voltage of MN1: a few mV at 400 nA; opens the mirror while the loop is off, so the start-up kick reads not ready} 1040 960 0 0 0.2 0.2 {}
+T {switch, L 2 like MN1 so its threshold tracks, and 8 times its W/L at the gate voltage of MN1: about 1.6 uA in saturation against the 600 nA of MN6, MN7a and MN7b; opens the mirror while the loop is off, so the start-up kick reads not ready} 1040 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MP7a W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 1280 500 0 0 {name=l114 lab=pbias}
@@ -170,9 +170,14 @@ C {lab_pin.sym} 1280 620 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 1320 650 0 1 {name=l119 lab=ready_n}
 C {lab_pin.sym} 1320 620 0 1 {name=l120 lab=VDD}
 T {two mirror units in series: 100 nA, half the unit; MP7a shields MP7b from the swing of ready_n} 1340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP8 W=0.42 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP8a W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1480 500 0 0 {name=l122 lab=pbias}
-C {lab_pin.sym} 1520 530 0 1 {name=l123 lab=ready_n}
+C {lab_pin.sym} 1520 530 0 1 {name=l123 lab=k1}
 C {lab_pin.sym} 1520 500 0 1 {name=l124 lab=VDD}
-T {low-VT keeper, strong inversion, 60 to 90 nA at the three corners; with half a unit against twice the replica, ready_n rises below 0.36 to 0.51 of the unit current; L 12 keeps its channel transit near 50 ns, and it still conducts at VDD = 0.7 V, ss -40 C, where the standard-VT units are off} 1500 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 620 0 0 {name=MP8b W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 590 0 1 {name=l125 lab=k1}
+C {lab_pin.sym} 1480 620 0 0 {name=l126 lab=pbias}
+C {lab_pin.sym} 1520 650 0 1 {name=l127 lab=ready_n}
+C {lab_pin.sym} 1520 620 0 1 {name=l128 lab=VDD}
+T {low-VT keeper, two in series (the kit bins pfet_01v8_lvt up to L 20), gate at pbias: 8 to 46 nA over the corners and -40 to 85 C, at most 0.6 of half a unit, so ready_n rises once the replica falls below 0.3 to 0.5 of its current; still conducts at VDD = 0.7 V, ss -40 C, where the standard-VT units are off} 1500 680 0 0 0.2 0.2 {}

@@ -18,7 +18,9 @@ those of the stack, whose length is N times the drawn L of each unit.
 
 A device that is never biased in saturation has kind = "switch" (a triode
 switch, or a start-up device that is off in operation) or kind = "logic" (a
-static CMOS gate) and no id or ic. Its model and L are still checked.
+static CMOS gate) and no id or ic; so does a keeper (kind = "keeper"), a
+long weak device that only holds a node and is sized by its current, not by
+an IC. Their model and L are still checked.
 
 A drawn W more than 30 % from the W of the IC method is listed as a miss. A
 missing device, or a model or L that differs from the netlist, is an error.
@@ -34,7 +36,7 @@ from sizing import device, extract, monitor, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "netlist"
-KINDS = ("ic", "switch", "logic")
+KINDS = ("ic", "switch", "logic", "keeper")
 TEXT_FIELDS = ("cell", "device", "model")
 SIZING_FIELDS = ("id", "ic")
 WIDTH_TOLERANCE = 0.30

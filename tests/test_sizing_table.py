@@ -132,30 +132,33 @@ def test_table_missing_netlist(tmp_path, capsys):
     assert "netlist folder" in output.err
 
 
-def test_table_kinds(tmp_path, capsys):
+def run_entries(tmp_path, capsys, *entries):
+    """The table of a design that lists only these inline entries."""
     design = tmp_path / "design.toml"
-    design.write_text(
-        'transistor = [\n'
-        '  { cell = "example_mirror", device = "M1", model = "nfet_01v8", l = 2, id = 200e-9, ic = 0.1 },\n'
-        '  { cell = "example_mirror", device = "M2", model = "nfet_01v8", l = 2, kind = "switch" },\n'
-        ']\n')
-    code, rows, output = run_table(tmp_path, capsys, design=design)
+    design.write_text("transistor = [\n" + "".join(f"  {{ {entry} }},\n" for entry in entries) + "]\n")
+    return run_table(tmp_path, capsys, design=design)
+
+
+def test_table_kinds(tmp_path, capsys):
+    code, rows, output = run_entries(
+        tmp_path, capsys,
+        'cell = "example_mirror", device = "M1", model = "nfet_01v8", l = 2, id = 200e-9, ic = 0.1',
+        'cell = "example_mirror", device = "M2", model = "nfet_01v8", l = 2, kind = "switch"',
+        'cell = "example_comparator", device = "M4", model = "nfet_01v8", l = 3, kind = "keeper"')
     assert code == 0
     assert rows["M2"][3:] == ["8.00", "2.00", "-", "-", "-", "-", "switch"]
-    assert "warning: example_comparator: M3, M4, M5 not in the design table" in output.out
+    assert rows["M4"][3:] == ["0.70", "3.00", "-", "-", "-", "-", "keeper"]
+    assert "warning: example_comparator: M3, M5 not in the design table" in output.out
 
 
 def test_table_series_stack(tmp_path, capsys):
     # M3 (lvt, W 1, L 0.5) as one unit of a stack of two: the stack is 1 um
     # long, so 500 nA at IC 1 needs W_eff = 0.5 uA / (1 * 0.5 uA) * 0.98 um =
     # 0.98 um, or 1.02 um drawn; a unit taken alone would need 0.52 um
-    design = tmp_path / "design.toml"
-    design.write_text(
-        'transistor = [\n'
-        '  { cell = "example_comparator", device = "M3", model = "nfet_01v8_lvt", l = 0.5, '
-        'series = 2, id = 500e-9, ic = 1 },\n'
-        ']\n')
-    code, rows, output = run_table(tmp_path, capsys, design=design)
+    code, rows, output = run_entries(
+        tmp_path, capsys,
+        'cell = "example_comparator", device = "M3", model = "nfet_01v8_lvt", l = 0.5, series = 2, '
+        'id = 500e-9, ic = 1')
     assert code == 0
     assert (rows["M3"][3], rows["M3"][5], rows["M3"][8], rows["M3"][-1]) == ("1.00", "1.02", "1.02", "ok")
 

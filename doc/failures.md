@@ -57,3 +57,37 @@ the start-up kick, which pulls pbias low, reads as not ready. A low-VT keeper
 too. The always-on pull-up of the deglitch cell, 0.18 to 0.42 µA, was
 removed: it was as large as the replica current. Held sags at 0.7 and 0.9 V
 now assert at tt and ss −40 °C in a debug run of the whole monitor.
+
+## Step to 1.40 V asserted after 2.04 µs at ss −40 °C
+
+With the trimmed code (+3), the step from 1.8 to 1.40 V left only 0.14 V of
+overdrive, and RST_N fell 2.04 µs after the step. Internal nodes of a debug
+run showed two parts: vdiv first dips with the supply through the well
+capacitance of the switches and then recovers through the string, crossing
+back above vref for about 0.5 µs, and the pair then needed about 1.2 µs to
+slew outa through its 0.2 pF. Six tail units instead of three gave 1.42 µs,
+but the hysteresis at ff 85 °C fell from 23 to 12 mV (four units: 13 mV),
+and thirty cross-coupled units more than restored it at tt (67 mV) without
+moving it at ff. The fix keeps three tail units and narrows the pair from
+W = 20 to 12 µm, which halves its gate load on vdiv: 1.92 µs at ss −40 °C,
+22.0 mV of hysteresis at ff 85 °C and 44.5 mV at ss −40 °C (W = 10 µm gave
+19.4 mV at ff 85 °C; W = 14 µm gave 1.94 µs and 46.5 mV). Both margins are
+thin; the comparator's hysteresis depends on its current at ff 85 °C, which
+the next design step must remove.
+
+## vref moves 3 mV from 1.35 to 1.8 V at ss −40 °C
+
+The startup row asks for vref within 2 % (2.7 mV) of its settled value from
+1.35 V up. At ss −40 °C the schematic holds it only from 1.50 V: vref rises by
+about 10 mV/V. DC sweeps of the reference alone separate the causes. The loop
+current rises by 40 % from 1.2 to 1.8 V, through the channel-length
+modulation of MP1 (its drain at nb, while the diode MP2 sits at VSG) and the
+drain-induced barrier lowering of MN2 and of the follower MN4 (drain at VDD).
+Three attempts, none kept: (1) every pbias unit at L = 1 µm, W = 8 µm: 1.42 V
+in the startup bench; (2) MP1 and MP2 at L = 1 µm with MN4 and MN5 at
+L = 4 µm: 2.3 mV from 1.35 to 1.8 V in DC, a pass, but vref then drifts by
++2.0 mV from −40 to 85 °C at tt, which is 22 mV at the threshold;
+(3) the same with MN4 and MN5 at L = 3 µm: 2.85 mV, a miss. With an ideal
+cascode on MP1 and MN2 at L = 8 µm the loop current still rises by 5 %. The
+row needs a cascoded loop (or a locally regulated supply for the reference),
+and stays open.
