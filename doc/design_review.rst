@@ -37,13 +37,17 @@ it. "Not covered yet" means that no run of the project exercises the case.
        it down against half a mirror unit and a low-VT keeper, and the pull-down
        is open while the loop is off (S2, S5).
      - ``hold_fast``, ``hold_slow``; project rows ``dip_assert`` and
-       ``dip_hold`` (dips to 0.7 V, every corner).
+       ``dip_hold`` (dips to 0.7 V, every corner). ``dip_hold`` is met;
+       ``dip_assert`` is open (5.15 µs at ss_cold for a 10 ns dip to
+       0.7 V).
    * - R3
      - serious
      - Load mismatch moves the hysteresis by about ±14 mV across seeds.
      - Loads at a high inversion coefficient, drawn common-centroid.
      - ``hysteresis``; project row ``hysteresis_seeds`` (ten seeds at −40
-       and 85 °C). The common-centroid layout is not built yet.
+       and 85 °C), which is open: 12.5 to 76.5 mV at tt on the schematic.
+       The fix of the plan did not hold; the common-centroid layout is not
+       built yet.
    * - R4
      - serious
      - Uneven mid-scale step from switch resistance and unit mismatch.
@@ -57,8 +61,9 @@ it. "Not covered yet" means that no run of the project exercises the case.
        and cold.
      - Short-L PMOS (0.2 to 0.25 µm) for every device that carries
        headroom; vref low.
-     - ``assert_time`` and ``startup`` at ss_cold. The crossing runs outside
-       CI are not done yet.
+     - ``assert_time`` (1.94 µs at ss_cold, met) and ``startup`` (open at
+       every corner, from the line sensitivity of vref rather than headroom).
+       The crossing runs outside CI are not done yet.
    * - R6
      - serious
      - A res_xhigh_po bias resistor hides its temperature coefficient in
@@ -126,7 +131,8 @@ it. "Not covered yet" means that no run of the project exercises the case.
        4:1 pull-down, did not: held sags at 0.7 to 0.9 V left RST_N high
        (see the design failures).
      - Sags held at 0.9 to 1.4 V in the dip bench, every corner
-       (``dip_assert``).
+       (``dip_assert``): every sag now asserts, within 0.9 to 2.7 µs of the
+       start of the fall; the row is open (see R2).
    * - S3
      - serious
      - A false early release on slow power-up also moves the 1 mV/µs
@@ -140,17 +146,21 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - Step and noise at code 00000 test a margin that the trimmed part
        does not have.
      - Both benches first run the production trim at 27 °C for the same
-       process corner and fail when it fails.
-     - ``assert_time``, ``noise_immunity``.
+       process corner and fail when it fails. The powerup and dip benches do
+       the same, because the part never runs at another code (R1).
+     - ``assert_time``, ``noise_immunity``, ``hold_fast``, ``hold_slow``,
+       ``dip_assert``, ``dip_hold``.
    * - S5
      - serious
      - A pull-up of a few nA has no current at 0.9 V, ss −40 °C, so the
        clamp never turns on after a sag to 1.0 V.
      - The pull-up is half a standard-VT mirror unit, which conducts whenever
        the loop runs or the start-up kick pulls pbias low, plus a keeper of
-       four pfet_01v8_lvt of L = 20 µm in series with the gate at pbias
-       (8 to 12 nA at the three corners), which still conducts at 0.7 V,
-       ss −40 °C. The clamp is nfet_01v8_lvt so it turns on there too. An
-       earlier always-on low-VT pull-up with the gate at VSS carried 0.18 to
-       0.42 µA, as much as the replica, and was removed.
-     - Sags held at 0.9 and 1.0 V in the dip bench (``dip_assert``).
+       two pfet_01v8_lvt of L = 20 µm in series with the gate at pbias
+       (8 to 46 nA over the corners and temperatures), which still conducts
+       at 0.7 V, ss −40 °C. The clamp is nfet_01v8_lvt so it turns on there
+       too. An earlier always-on low-VT pull-up with the gate at VSS carried
+       0.18 to 0.42 µA, as much as the replica, and was removed.
+     - Sags held at 0.9 and 1.0 V and dips to 0.7 V in the dip bench
+       (``dip_assert``): all assert, the slowest after 5.15 µs (10 ns dip
+       to 0.7 V, ss_cold), so the row is open.

@@ -38,16 +38,37 @@ the start-up kick also reads as not ready.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet) by
-`signoff sim signoff/models.toml BENCH --corner CORNER --samples 0`, without
-mismatch. Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C, high R and C),
-ff_hot (1.98 V, 85 °C, low R and C). The locked limits are the
-specification's; rows marked "project" are the design review's own.
+Every figure below is from one run, `signoff run signoff/models.toml` on the
+circuit of commit 3b01688, and every one is a schematic simulation (no layout
+or model exists yet). Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C,
+high R and C), ff_hot (1.98 V, 85 °C, low R and C). Rows with mismatch give
+the range over their seeds; the others are the nominal die. The limits of the
+locked rows are the specification's; rows marked "project" are the design
+review's own.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| vth_fall_trimmed: falling threshold at the 27 °C code, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.529 to 1.559 V over all 90 runs | | | met |
+| hysteresis, trimmed code | 20 to 50 mV | 35.5 | 44.6 | 21.6 | met |
+| untrimmed threshold (stretch), 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.454 to 1.645 V over all 90 runs | | | met |
+| trim_step | ≤ 0.8 % | 0.782 | 0.786 | 0.781 | met |
+| trim_span | ≥ 12 % | 12.07 | 12.07 | 12.07 | met |
+| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.555 | | | met |
+| function | 1.380 to 1.725 V | 1.555 | 1.504 | 1.625 | met |
+| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.08 | | | met |
+| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.787 | 0.798 | 0.770 | met |
+| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 1.29 | 1.94 | 0.84 | met |
+| hold_fast, 1 µs ramp | ≥ 0 mV | 222.6 | 211.4 | 224.8 | met |
+| hold_slow, 100 µs ramp | ≥ 0 mV | 105.5 | 135.5 | 83.2 | met |
+| startup, vref within 2 % | ≤ 1.35 V | 1.516 | 1.500 | 1.526 | open |
+| model_agreement | ≤ 8 mV | no model yet | | | open |
+| dip_assert (project) | ≤ 2 µs | 2.00 | 5.15 | 1.55 | open |
+| dip_hold (project) | ≥ 0 mV | 70.9 | 89.1 | 57.1 | met |
+| hysteresis_seeds (project), tt, 10 seeds at −40 and 85 °C | 20 to 50 mV | 12.5 to 76.5 mV | | | open |
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
-which CI prints.
+which CI prints. With those rows listed, `signoff run` ends in SIGNOFF OPEN,
+which is not a sign-off.
 
 ## Ports
 
@@ -94,7 +115,7 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make typ` | every bench once at the typical corner, without mismatch |
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
 | `make mc` | the trim bench over the ten mismatch seeds at the typical corner |
-| `make trim` | the 27 °C production trim at each corner |
+| `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
 | `make check` | what CI runs: netlists, unit tests, `signoff run`, the pending list |
 | `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; they fail and say so |
 
@@ -118,10 +139,10 @@ Table 1 and Problems 1 to 6, which the unit tests check.
 
 The benches are in `benches/`. `divider`, `cycle`, `current` and `startup` are
 plain ngspice decks. `trim`, `step`, `noise`, `powerup` and `dip` are command
-benches, because their stimulus depends on the circuit: the step and noise
-runs first repeat the production trim at 27 °C, and the hold rows take their
-rising threshold from a ramp that turns back just below the falling
-threshold. Each bench prints a figure only when its precondition held.
+benches, because their stimulus depends on the circuit: the step, noise,
+powerup and dip runs first repeat the production trim at 27 °C and run at
+the code that it picks, and the hold rows take their rising threshold from a
+ramp that turns back just below the falling threshold. Each bench prints a figure only when its precondition held.
 
 The design review of the plan and its cases are in `doc/design_review.rst`,
 and each design failure met so far is in `doc/failures.md`.

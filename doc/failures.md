@@ -52,11 +52,10 @@ mirror MN7 pull `ready_n` down against half a mirror unit (two units in
 series), so `ready_n` rises once the replica carries less than half its
 current. A switch gated by `nb` opens the mirror while the loop is off, so
 the start-up kick, which pulls pbias low, reads as not ready. A low-VT keeper
-(four pfet_01v8_lvt of L = 20 µm, gate at pbias, 8 to 12 nA) still conducts at
-0.7 V, ss −40 °C, and the clamp is now nfet_01v8_lvt, so it turns on there
-too. The always-on pull-up of the deglitch cell, 0.18 to 0.42 µA, was
-removed: it was as large as the replica current. Held sags at 0.7 and 0.9 V
-now assert at tt and ss −40 °C in a debug run of the whole monitor.
+(pfet_01v8_lvt, gate at pbias) still conducts at 0.7 V, ss −40 °C, and the
+clamp is now nfet_01v8_lvt, so it turns on there too. The always-on pull-up
+of the deglitch cell, 0.18 to 0.42 µA, was removed: it was as large as the
+replica current. Held sags at 0.7 and 0.9 V now assert at tt and ss −40 °C in a debug run of the whole monitor.
 
 ## Step to 1.40 V asserted after 2.04 µs at ss −40 °C
 
@@ -91,3 +90,20 @@ L = 4 µm: 2.3 mV from 1.35 to 1.8 V in DC, a pass, but vref then drifts by
 cascode on MP1 and MN2 at L = 8 µm the loop current still rises by 5 %. The
 row needs a cascoded loop (or a locally regulated supply for the reference),
 and stays open.
+
+## Dies that never release at −40 °C
+
+The first full run with mismatch found 14 of 90 trim runs in which RST_N
+never rose at 1.8 V: six of ten seeds at ff −40 °C, three at tt −40 °C and
+one seed at ss at every temperature. `ready_n` stayed high. Two faults of the
+ready comparator added up. The switch MN8 under its mirror was drawn at
+L = 0.5 µm and driven from nb, the gate voltage of the L = 2 µm diode MN1;
+the short device's higher threshold left it able to sink only about a third
+of the 600 nA of the mirror, so the mirror's source rose. And the low-VT
+keeper (one device of L = 12 µm) grew to 160 nA at ff −40 °C while the PTAT
+unit current fell, so the pull-ups reached 244 nA against a pull-down of
+260 nA. MN8 is now at L = 2 µm, W = 32 µm (eight times MN1), and the keeper
+is two devices of L = 20 µm in series (8 to 46 nA), which leaves the pull-down
+at least twice the pull-ups at every corner from −40 to 85 °C (DC runs of the
+reference). The longer keeper charges `ready_n` more slowly in a dip to
+0.7 V at ss −40 °C.
