@@ -33,7 +33,7 @@ trigger and drives RST_N. A clamp in the deglitch cell holds filt at VSS while
 reference: a replica of one comparator tail unit in series with one input
 device pulls it down, half a mirror unit and a low-VT keeper pull it up, so
 `ready_n` rises, and reset is held, wherever the comparator's input pair has
-lost half its current. The pull-down is open while the bias loop is off, so
+lost half to 70 % of its current. The pull-down is open while the bias loop is off, so
 the start-up kick also reads as not ready.
 
 ## Results
