@@ -152,7 +152,7 @@ C {lab_pin.sym} 1280 750 0 1 {name=l201 lab=ready_n}
 C {lab_pin.sym} 1240 780 0 0 {name=l202 lab=rd}
 C {lab_pin.sym} 1280 810 0 1 {name=l203 lab=rn}
 C {lab_pin.sym} 1280 780 0 1 {name=l204 lab=VSS}
-T {IC 0.28, 2:1 with MN6: sinks twice the replica current against the pull-ups} 1140 820 0 0 0.2 0.2 {}
+T {IC 0.12 at the trip, 85 nA each; 2:1 with MN6: sinks twice the replica current against the pull-ups} 1140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 920 0 0 {name=MN8 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 890 0 1 {name=l109 lab=rn}
 C {lab_pin.sym} 980 920 0 0 {name=l110 lab=nb}
