@@ -20,7 +20,7 @@ PLAIN_BENCHES := divider cycle current startup
 COMMAND_BENCHES := trim step noise powerup dip
 DESIGN_TABLE := sizing/design.toml
 
-.PHONY: size params typ corners mc trim layout pex model datasheet test check
+.PHONY: size params typ corners mc trim tau layout pex model datasheet test check
 
 params: build/sizing/params.json
 
@@ -30,10 +30,10 @@ build/sizing/params.json: sizing/extract.py
 size: params netlist
 	$(PYTHON) -m sizing.table $(DESIGN_TABLE) --netlist-dir build/netlist
 
-# every bench once at the typical corner, without mismatch
+# every bench once at the typical corner, without mismatch, in parallel; the
+# target fails if any bench missed a row or failed to run
 typ: netlist
-	@for bench in $(PLAIN_BENCHES) $(COMMAND_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim $(CONFIG) $(PLAIN_BENCHES) $(COMMAND_BENCHES) --corner tt --samples 0 --out build/signoff/typ
 
 corners: netlist
 	signoff run $(CONFIG)
@@ -41,9 +41,27 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) trim --corner tt
 
+# the 27 C production trim at each corner, nominal die and mismatch seeds; every
+# corner runs, and the target fails at the end if any missed a row
 trim: netlist
-	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) trim --corner $$corner --at temp=27 || exit 1; done
+	@missed=""; for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --at temp=27 || missed="$$missed $$corner"; done; \
+	if [ -n "$$missed" ]; then echo "make trim: missed or failed at:$$missed (see signoff/pending)"; exit 1; fi
+
+# the filter time constant at the ends of its spread in silicon (design review
+# R8): the deglitch resistor scaled by 0.87 and 1.18, the timing benches at
+# every corner; results in build/signoff/tau_*, recorded in the design review
+TAU_SCALES := 0.87 1.18
+TAU_BENCHES := step noise dip
+
+tau: netlist
+	@missed=""; for scale in $(TAU_SCALES); do \
+	  mkdir -p build/netlist_tau_$$scale; cp build/netlist/*.spice build/netlist_tau_$$scale/; \
+	  $(PYTHON) benches/scale_filter.py build/netlist/monrail_deglitch.spice $$scale \
+	    > build/netlist_tau_$$scale/monrail_deglitch.spice || exit 1; \
+	  signoff sim $(CONFIG) $(TAU_BENCHES) -D netlist=build/netlist_tau_$$scale --samples 0 \
+	    --out build/signoff/tau_$$scale || missed="$$missed $$scale"; done; \
+	if [ -n "$$missed" ]; then echo "make tau: rows missed with the filter resistor scaled by:$$missed"; exit 1; fi
 
 layout pex model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -53,8 +53,10 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - Uneven mid-scale step from switch resistance and unit mismatch.
      - s = 0.785 %, units 1.41 µm wide, ΣRon(bits 0–3) − Ron4 kept near
        zero by the switch widths and the segment order.
-     - ``trim_step``, ``trim_span`` (divider bench, every corner). The
-       per-seed step of ``make mc`` is not built yet.
+     - ``trim_step``, ``trim_span`` (divider bench, every corner), met;
+       project row ``trim_step_seeds`` (ten seeds at every corner), open:
+       0.789 to 0.844 %. The 12 % span of 32 codes needs a step of at least
+       0.774 %, so the segments need less mismatch, not a smaller step.
    * - R5
      - serious
      - pfet_01v8 thresholds near −1.06 V cut off the tail at 1.40 V, slow
@@ -82,8 +84,11 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - minor
      - τ spans 160 to 380 ns in silicon.
      - Rows must hold over that range.
-     - Not covered yet (runs with the filter resistor scaled by 0.87 and
-       1.18).
+     - ``make tau``: step, noise and dip at every corner with the filter
+       resistor scaled by 0.87 and 1.18, outside CI. Run on the schematic
+       at commit 3b01688's circuit: noise met at both scales; with 1.18,
+       ``assert_time`` is 2.02 µs at ss_cold, a miss (1.94 µs unscaled),
+       so the row does not yet hold over the whole spread (listed).
    * - R9
      - minor
      - The trim reaches 1.54 V only from 1.375 to 1.750 V.

@@ -112,10 +112,11 @@ make typ          # the whole monitor on transistors at the typical corner
 |---|---|
 | `make netlist` | netlists the five leaf schematics with xschem into build/netlist |
 | `make size` | W, L, inversion coefficient and intended current of every analog transistor |
-| `make typ` | every bench once at the typical corner, without mismatch |
+| `make typ` | every bench once at the typical corner, without mismatch; it fails while a row at tt is missed, as startup and dip_assert are now |
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
 | `make mc` | the trim bench over the ten mismatch seeds at the typical corner |
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
+| `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18 (outside CI) |
 | `make check` | what CI runs: netlists, unit tests, `signoff run`, the pending list |
 | `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; they fail and say so |
 

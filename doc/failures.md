@@ -107,3 +107,12 @@ is two devices of L = 20 µm in series (8 to 46 nA), which leaves the pull-down
 at least twice the pull-ups at every corner from −40 to 85 °C (DC runs of the
 reference). The longer keeper charges `ready_n` more slowly in a dip to
 0.7 V at ss −40 °C.
+
+## The step row does not hold over the filter's spread
+
+`make tau` runs step, noise and dip with the deglitch resistor scaled by
+0.87 and 1.18, the temperature spread of res_xhigh_po that its model hides
+(design review R8). With 1.18, the step from 1.8 to 1.40 V asserts after
+2.02 µs at ss −40 °C, against 1.94 µs unscaled: the narrower pair of the fix
+above left too little margin. Not fixed yet; the comparator's slew into outa
+is the part to shorten.
