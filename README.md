@@ -38,9 +38,12 @@ the start-up kick also reads as not ready.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/models.toml` on the
-circuit of commit 3b01688, and every one is a schematic simulation (no layout
-or model exists yet). Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C,
+Every figure below is from `signoff run signoff/models.toml` as CI runs it
+from a clean clone, on the circuit of commit 3b01688 (unchanged since; run of
+2026-12-25), and every one is a schematic simulation (no layout or model
+exists yet). The per-corner ranges of trim_step_seeds are from
+`signoff sim signoff/models.toml divider --samples 10` at each corner on the
+same circuit. Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C,
 high R and C), ff_hot (1.98 V, 85 °C, low R and C). Rows with mismatch give
 the range over their seeds; the others are the nominal die. The limits of the
 locked rows are the specification's; rows marked "project" are the design
@@ -65,6 +68,7 @@ review's own.
 | dip_assert (project) | ≤ 2 µs | 2.00 | 5.15 | 1.55 | open |
 | dip_hold (project) | ≥ 0 mV | 70.9 | 89.1 | 57.1 | met |
 | hysteresis_seeds (project), tt, 10 seeds at −40 and 85 °C | 20 to 50 mV | 12.5 to 76.5 mV | | | open |
+| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | 0.790 to 0.842 | 0.791 to 0.836 | 0.789 to 0.844 | open |
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
 which CI prints. With those rows listed, `signoff run` ends in SIGNOFF OPEN,
