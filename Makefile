@@ -20,7 +20,7 @@ PLAIN_BENCHES := divider cycle current startup
 COMMAND_BENCHES := trim step noise powerup dip
 DESIGN_TABLE := sizing/design.toml
 
-.PHONY: size params typ corners mc trim tau layout pex model datasheet test check
+.PHONY: size params typ corners mc trim tau crossings layout pex model datasheet test check
 
 params: build/sizing/params.json
 
@@ -38,8 +38,15 @@ typ: netlist
 corners: netlist
 	signoff run $(CONFIG)
 
-mc: netlist
-	signoff sim $(CONFIG) trim --corner tt
+# the trim bench over 100 fixed seeds at the typical corner and 27 C, on the
+# drawn core; outside CI, recorded in doc/mismatch.md. Both ends of the
+# temperature range run over ten seeds in CI.
+MC_SAMPLES ?= 100
+
+mc: netlist layout
+	signoff sim $(CONFIG) trim --corner tt --samples $(MC_SAMPLES) --out build/signoff/mc; \
+	status=$$?; $(PYTHON) benches/mc_summary.py build/signoff/mc > build/signoff/mc/summary.md || status=1; \
+	cat build/signoff/mc/summary.md; exit $$status
 
 # the 27 C production trim at each corner, nominal die and mismatch seeds; every
 # corner runs, and the target fails at the end if any missed a row
@@ -63,7 +70,32 @@ tau: netlist
 	    --out build/signoff/tau_$$scale || missed="$$missed $$scale"; done; \
 	if [ -n "$$missed" ]; then echo "make tau: rows missed with the filter resistor scaled by:$$missed"; exit 1; fi
 
-layout pex model datasheet:
+# the drawn core: one Magic script a cell, each run in a folder of its own
+# because generated device cells of different scripts may share names
+DRAWN := monrail_reference monrail_comparator monrail_divider
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+ANALOG := signoff/analog.toml
+
+layout: $(DRAWN:%=build/layout/%.gds)
+	signoff run $(ANALOG) --only drc --out build/signoff/layout
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 </dev/null
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# LVS and capacitance extraction of the drawn cells into build/extracted
+pex: netlist layout
+	signoff run $(ANALOG) --only lvs,pex --out build/signoff/pex
+	signoff extract $(ANALOG) --out build/signoff/extract
+
+# each block's shortest bench at the crossings of process, temperature, supply
+# and passives (outside CI, recorded in doc/crossings.md)
+crossings: netlist layout
+	signoff run benches/crossings.toml --out build/signoff/crossings
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist
@@ -72,7 +104,7 @@ test: netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # what CI runs: every configuration in signoff/, whole, then the open items
-check: netlist test
+check: netlist layout test
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; cat signoff/pending

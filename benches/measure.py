@@ -119,3 +119,18 @@ def settles_above(time, signal, target, tolerance, vdd, start=0.0):
     if last == time.size - 1:
         raise MeasureError("signal is outside its window at the end")
     return float(vdd[last + 1])
+
+
+def rising_fraction_max(time, vdd, rst, low=0.4, high=0.9):
+    """Highest RST_N / VDD while VDD first rises from `low` to `high`."""
+    time, (vdd, rst) = _check(time, vdd, rst)
+    if not 0 < low < high:
+        raise MeasureError("supply window must satisfy 0 < low < high")
+    above = np.flatnonzero(vdd >= high)
+    if above.size == 0:
+        raise MeasureError(f"VDD never reaches {high} V")
+    rising = np.arange(time.size) < above[0]
+    window = rising & (vdd >= low)
+    if not np.any(window):
+        raise MeasureError(f"no sample with VDD between {low} and {high} V")
+    return float(np.max(rst[window] / vdd[window]))

@@ -19,7 +19,7 @@ TOP = ROOT / "spice" / "monrail.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # trim law of the divider: Vth(c) = Vth0 (1 + (c + 1/2) s)
-TRIM_STEP = 0.00785
+TRIM_STEP = 0.00778
 TRIM_TARGET = 1.54
 CODES = range(-16, 16)
 

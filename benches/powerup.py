@@ -11,30 +11,48 @@ from monitor import SAVED, Bench, emit, monitor, note, production_trim, run, sup
 HYSTERESIS_WINDOW = (0.020, 0.050)
 
 
-def first_release(bench, code, rise_time):
+def power_up(bench, code, rise_time):
     end = rise_time + 20e-6
     data = bench.simulate(f"ramp_{rise_time * 1e6:g}us", supply([(0, 0), (rise_time, 1.8), (end, 1.8)]) + monitor(code),
                           f"tran {min(rise_time / 500, 20e-9):.3g} {end:.9g}", SAVED)
-    _, vdd = measure.release(data["time"], data["v(VDD)"], data["v(RST_N)"])
-    return vdd
+    return data["time"], data["v(VDD)"], data["v(RST_N)"]
+
+
+def worst_fraction(fractions):
+    """The low-supply figure is the highest RST_N / VDD over every ramp."""
+    if not fractions:
+        raise measure.MeasureError("no ramp gave a low-supply fraction")
+    return max(fractions)
 
 
 def main():
     bench = Bench()
     code, at_27 = production_trim(bench)
     emit("code", code)
+    ramps = {label: power_up(bench, code, rise_time) for label, rise_time in (("fast", 1e-6), ("slow", 100e-6))}
+
+    fractions = []
+    for label, (time, vdd, rst) in ramps.items():
+        try:
+            fractions.append(measure.rising_fraction_max(time, vdd, rst))
+            note(f"{label} ramp: RST_N / VDD at most {fractions[-1]:.3f} from 0.4 to 0.9 V")
+        except measure.MeasureError as error:
+            note(f"no {label} low-supply fraction: {error}")
+    if len(fractions) == len(ramps):
+        emit("rst_frac_max", worst_fraction(fractions))
+
     rising, falling = thresholds_at_run(bench, code, at_27[code])
     if not HYSTERESIS_WINDOW[0] <= rising - falling <= HYSTERESIS_WINDOW[1]:
         note(f"no figure: reference rising threshold {rising:.4f} V is not 20 to 50 mV above the falling {falling:.4f} V")
         return
     emit("vth_rise_ref_v", rising)
-    for label, rise_time in (("fast", 1e-6), ("slow", 100e-6)):
+    for label, (time, vdd, rst) in ramps.items():
         try:
-            vdd = first_release(bench, code, rise_time)
+            _, level = measure.release(time, vdd, rst)
         except measure.MeasureError as error:
             note(f"no {label} figure: {error}")
             continue
-        emit(f"margin_{label}_mv", (vdd - rising) * 1e3)
+        emit(f"margin_{label}_mv", (level - rising) * 1e3)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@
 import sys
 from pathlib import Path
 
-UNIT = "W=1.41 L=16"
+FIXED_UNIT = "W=1.41 L=16"
+TRIM_UNIT = "W=5.73 L=66.9"
 SWITCH_L = 0.2
 DRIVER_L = 0.5
 # width and fingers of the switch of each trim bit
@@ -37,13 +38,13 @@ class Sheet:
     def port(self, kind, net, y):
         self.lines.append(f"C {{{kind}.sym}} -1400 {y} 0 0 {{name={self.name('p')} lab={net}}}")
 
-    def unit(self, x, y, top, bottom):
+    def unit(self, x, y, top, bottom, size=FIXED_UNIT, body="VSS"):
         name = self.name("R")
         self.lines.append(f"C {{sky130_fd_pr/res_xhigh_po.sym}} {x} {y} 0 0 "
-                          f"{{name={name} {UNIT} model=res_xhigh_po spiceprefix=X mult=1}}")
+                          f"{{name={name} {size} model=res_xhigh_po spiceprefix=X mult=1}}")
         self.label(x, y - 30, top, 1)
         self.label(x, y + 30, bottom, 1)
-        self.label(x - 20, y, "VSS")
+        self.label(x - 20, y, body)
 
     def mos(self, kind, x, y, width, length, drain, gate, source, body, fingers=1):
         name = self.name("M")
@@ -59,11 +60,11 @@ class Sheet:
         self.mos("pfet_01v8", x, y, 0.42, DRIVER_L, net_out, net_in, "VDD", "VDD")
         self.mos("nfet_01v8", x, y + 100, 0.42, DRIVER_L, net_out, net_in, "VSS", "VSS")
 
-    def series(self, x, y, top, bottom, count, prefix):
+    def series(self, x, y, top, bottom, count, prefix, size=FIXED_UNIT, body="VSS"):
         nets = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
         for index in range(count):
             row, column = divmod(index, ROW_UNITS)
-            self.unit(x + column * PITCH, y + row * 200, nets[index], nets[index + 1])
+            self.unit(x + column * PITCH, y + row * 200, nets[index], nets[index + 1], size, body)
 
     def parallel(self, x, y, top, bottom, count):
         for index in range(count):
@@ -86,7 +87,7 @@ def schematic():
     for place, bit in enumerate(ORDER):
         y = place * 400
         width, fingers = SWITCHES[bit]
-        sheet.series(0, y, taps[place], taps[place + 1], 2 ** bit, f"s{bit}_")
+        sheet.series(0, y, taps[place], taps[place + 1], 2 ** bit, f"s{bit}_", TRIM_UNIT, "VDD")
         sheet.text(f"bit {bit} segment, {2 ** bit} unit" + "s" * (bit > 0), 0, y - 90)
         sheet.mos("pfet_01v8", -300, y, width, SWITCH_L, taps[place + 1], f"g{bit}", taps[place], "VDD", fingers)
         sheet.text(f"bit {bit} switch, triode, W {width} = {2 ** (4 - bit)} x 3", -420, y + 50)
@@ -105,9 +106,14 @@ def schematic():
                "between bits 2 and 3: at the mid-scale step three switches near VDD and one\n"
                "below bit 4 turn on, their gate drive averages that of bit 4, and\n"
                "Ron0+Ron1+Ron2+Ron3-Ron4 stays near 0 at every corner", -600, -340)
-    sheet.text("unit: res_xhigh_po W 1.41 L 16, about 24 k, every unit identical so the ratio holds\n"
-               "over process; 127.5 units at the centre code, so a unit is 0.784 %. L 16 keeps the\n"
-               "distributed RC of the string, and with it the assertion delay, at a quarter of L 32", 0, -180)
+    sheet.text("trim unit: res_xhigh_po W 5.73 L 66.9, 23.6 k, 0.3 % under a fixed unit. Sigma 0.24 %\n"
+               "(4.64 % / sqrt(W L)) keeps the spread of the 16 against 15 unit step at mid-scale inside the\n"
+               "2 to 3 % of a step left under 0.8 %. L is set for a mean step of 0.778 % of the centre threshold,\n"
+               "just over 12 % of reach in 15.5 steps. W 5.73 is a standard width of the PDK.\n"
+               "Body on VDD (an n-well in the layout): the well capacitance of the segments then follows a\n"
+               "supply step, where on the substrate it holds up the top of the string and slows the assertion", 0, -480)
+    sheet.text("fixed unit: res_xhigh_po W 1.41 L 16, about 24 k. The trim removes their mismatch, so they\n"
+               "stay small, and L 16 keeps the distributed RC of the string, and the assertion delay, short", 0, -120)
 
     # fixed legs
     sheet.series(0, 2000, "t5", f"u{UPPER_UNITS}", UPPER_UNITS, "u")

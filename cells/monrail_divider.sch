@@ -13,10 +13,10 @@ C {ipin.sym} -1400 -300 0 0 {name=p6 lab=TRIM3}
 C {ipin.sym} -1400 -280 0 0 {name=p7 lab=TRIM4}
 C {opin.sym} -1400 -260 0 0 {name=p8 lab=vdiv}
 T {written by cells/divider_units.py, edit the script and not this file} -1400 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=t1}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VDD}
 T {bit 0 segment, 1 unit} 0 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=M1 W=48 L=0.2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l4 lab=VDD}
@@ -45,14 +45,14 @@ C {lab_pin.sym} -620 100 0 0 {name=l21 lab=trim0_n}
 C {lab_pin.sym} -580 130 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -580 100 0 1 {name=l23 lab=VSS}
 T {bit 0 driver, static buffer} -960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 400 0 0 {name=R2 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 400 0 0 {name=R2 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l24 lab=t1}
 C {lab_pin.sym} 0 430 0 1 {name=l25 lab=s1_1}
-C {lab_pin.sym} -20 400 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 400 0 0 {name=R3 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 400 0 0 {name=R3 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 1 {name=l27 lab=s1_1}
 C {lab_pin.sym} 100 430 0 1 {name=l28 lab=t2}
-C {lab_pin.sym} 80 400 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 80 400 0 0 {name=l29 lab=VDD}
 T {bit 1 segment, 2 units} 0 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=M6 W=24 L=0.2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 1 {name=l30 lab=t1}
@@ -81,22 +81,22 @@ C {lab_pin.sym} -620 500 0 0 {name=l47 lab=trim1_n}
 C {lab_pin.sym} -580 530 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} -580 500 0 1 {name=l49 lab=VSS}
 T {bit 1 driver, static buffer} -960 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 800 0 0 {name=R4 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 800 0 0 {name=R4 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 1 {name=l50 lab=t2}
 C {lab_pin.sym} 0 830 0 1 {name=l51 lab=s2_1}
-C {lab_pin.sym} -20 800 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 800 0 0 {name=R5 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -20 800 0 0 {name=l52 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 800 0 0 {name=R5 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 770 0 1 {name=l53 lab=s2_1}
 C {lab_pin.sym} 100 830 0 1 {name=l54 lab=s2_2}
-C {lab_pin.sym} 80 800 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 800 0 0 {name=R6 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 800 0 0 {name=l55 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 800 0 0 {name=R6 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 770 0 1 {name=l56 lab=s2_2}
 C {lab_pin.sym} 200 830 0 1 {name=l57 lab=s2_3}
-C {lab_pin.sym} 180 800 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 800 0 0 {name=R7 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 180 800 0 0 {name=l58 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 800 0 0 {name=R7 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 770 0 1 {name=l59 lab=s2_3}
 C {lab_pin.sym} 300 830 0 1 {name=l60 lab=t3}
-C {lab_pin.sym} 280 800 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 280 800 0 0 {name=l61 lab=VDD}
 T {bit 2 segment, 4 units} 0 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 800 0 0 {name=M11 W=12 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 770 0 1 {name=l62 lab=t2}
@@ -125,70 +125,70 @@ C {lab_pin.sym} -620 900 0 0 {name=l79 lab=trim2_n}
 C {lab_pin.sym} -580 930 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} -580 900 0 1 {name=l81 lab=VSS}
 T {bit 2 driver, static buffer} -960 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=R8 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=R8 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l82 lab=t3}
 C {lab_pin.sym} 0 1230 0 1 {name=l83 lab=s4_1}
-C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 1200 0 0 {name=R9 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 1200 0 0 {name=R9 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1170 0 1 {name=l85 lab=s4_1}
 C {lab_pin.sym} 100 1230 0 1 {name=l86 lab=s4_2}
-C {lab_pin.sym} 80 1200 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 1200 0 0 {name=R10 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 1200 0 0 {name=l87 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 1200 0 0 {name=R10 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1170 0 1 {name=l88 lab=s4_2}
 C {lab_pin.sym} 200 1230 0 1 {name=l89 lab=s4_3}
-C {lab_pin.sym} 180 1200 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 1200 0 0 {name=R11 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 180 1200 0 0 {name=l90 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1200 0 0 {name=R11 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1170 0 1 {name=l91 lab=s4_3}
 C {lab_pin.sym} 300 1230 0 1 {name=l92 lab=s4_4}
-C {lab_pin.sym} 280 1200 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 1200 0 0 {name=R12 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 1200 0 0 {name=l93 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 1200 0 0 {name=R12 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l94 lab=s4_4}
 C {lab_pin.sym} 400 1230 0 1 {name=l95 lab=s4_5}
-C {lab_pin.sym} 380 1200 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 1200 0 0 {name=R13 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 380 1200 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 500 1200 0 0 {name=R13 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1170 0 1 {name=l97 lab=s4_5}
 C {lab_pin.sym} 500 1230 0 1 {name=l98 lab=s4_6}
-C {lab_pin.sym} 480 1200 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 1200 0 0 {name=R14 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1200 0 0 {name=l99 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1200 0 0 {name=R14 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1170 0 1 {name=l100 lab=s4_6}
 C {lab_pin.sym} 600 1230 0 1 {name=l101 lab=s4_7}
-C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 700 1200 0 0 {name=R15 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 700 1200 0 0 {name=R15 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1170 0 1 {name=l103 lab=s4_7}
 C {lab_pin.sym} 700 1230 0 1 {name=l104 lab=s4_8}
-C {lab_pin.sym} 680 1200 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 1200 0 0 {name=R16 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 1200 0 0 {name=l105 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 1200 0 0 {name=R16 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l106 lab=s4_8}
 C {lab_pin.sym} 800 1230 0 1 {name=l107 lab=s4_9}
-C {lab_pin.sym} 780 1200 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 1200 0 0 {name=R17 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1200 0 0 {name=l108 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 1200 0 0 {name=R17 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1170 0 1 {name=l109 lab=s4_9}
 C {lab_pin.sym} 900 1230 0 1 {name=l110 lab=s4_10}
-C {lab_pin.sym} 880 1200 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 1200 0 0 {name=R18 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1200 0 0 {name=l111 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 1200 0 0 {name=R18 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1170 0 1 {name=l112 lab=s4_10}
 C {lab_pin.sym} 1000 1230 0 1 {name=l113 lab=s4_11}
-C {lab_pin.sym} 980 1200 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1100 1200 0 0 {name=R19 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1200 0 0 {name=l114 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1100 1200 0 0 {name=R19 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 1170 0 1 {name=l115 lab=s4_11}
 C {lab_pin.sym} 1100 1230 0 1 {name=l116 lab=s4_12}
-C {lab_pin.sym} 1080 1200 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 1200 0 0 {name=R20 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 1200 0 0 {name=l117 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 1200 0 0 {name=R20 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l118 lab=s4_12}
 C {lab_pin.sym} 1200 1230 0 1 {name=l119 lab=s4_13}
-C {lab_pin.sym} 1180 1200 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 1200 0 0 {name=R21 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l120 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1300 1200 0 0 {name=R21 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 1170 0 1 {name=l121 lab=s4_13}
 C {lab_pin.sym} 1300 1230 0 1 {name=l122 lab=s4_14}
-C {lab_pin.sym} 1280 1200 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1400 1200 0 0 {name=R22 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1200 0 0 {name=l123 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 1200 0 0 {name=R22 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1170 0 1 {name=l124 lab=s4_14}
 C {lab_pin.sym} 1400 1230 0 1 {name=l125 lab=s4_15}
-C {lab_pin.sym} 1380 1200 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 1200 0 0 {name=R23 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 1200 0 0 {name=l126 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 1200 0 0 {name=R23 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1170 0 1 {name=l127 lab=s4_15}
 C {lab_pin.sym} 1500 1230 0 1 {name=l128 lab=t4}
-C {lab_pin.sym} 1480 1200 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 1480 1200 0 0 {name=l129 lab=VDD}
 T {bit 4 segment, 16 units} 0 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1200 0 0 {name=M16 W=3 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 1170 0 1 {name=l130 lab=t3}
@@ -207,38 +207,38 @@ C {lab_pin.sym} -620 1300 0 0 {name=l139 lab=TRIM4}
 C {lab_pin.sym} -580 1330 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} -580 1300 0 1 {name=l141 lab=VSS}
 T {bit 4 driver, one inverter: the segment is in when TRIM4 is 0} -960 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1600 0 0 {name=R24 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1600 0 0 {name=R24 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l142 lab=t4}
 C {lab_pin.sym} 0 1630 0 1 {name=l143 lab=s3_1}
-C {lab_pin.sym} -20 1600 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 1600 0 0 {name=R25 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -20 1600 0 0 {name=l144 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 1600 0 0 {name=R25 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1570 0 1 {name=l145 lab=s3_1}
 C {lab_pin.sym} 100 1630 0 1 {name=l146 lab=s3_2}
-C {lab_pin.sym} 80 1600 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 1600 0 0 {name=R26 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 1600 0 0 {name=l147 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 1600 0 0 {name=R26 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1570 0 1 {name=l148 lab=s3_2}
 C {lab_pin.sym} 200 1630 0 1 {name=l149 lab=s3_3}
-C {lab_pin.sym} 180 1600 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 1600 0 0 {name=R27 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 180 1600 0 0 {name=l150 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1600 0 0 {name=R27 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1570 0 1 {name=l151 lab=s3_3}
 C {lab_pin.sym} 300 1630 0 1 {name=l152 lab=s3_4}
-C {lab_pin.sym} 280 1600 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 1600 0 0 {name=R28 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 1600 0 0 {name=l153 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 1600 0 0 {name=R28 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1570 0 1 {name=l154 lab=s3_4}
 C {lab_pin.sym} 400 1630 0 1 {name=l155 lab=s3_5}
-C {lab_pin.sym} 380 1600 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 1600 0 0 {name=R29 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 380 1600 0 0 {name=l156 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 500 1600 0 0 {name=R29 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1570 0 1 {name=l157 lab=s3_5}
 C {lab_pin.sym} 500 1630 0 1 {name=l158 lab=s3_6}
-C {lab_pin.sym} 480 1600 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 1600 0 0 {name=R30 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1600 0 0 {name=l159 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1600 0 0 {name=R30 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1570 0 1 {name=l160 lab=s3_6}
 C {lab_pin.sym} 600 1630 0 1 {name=l161 lab=s3_7}
-C {lab_pin.sym} 580 1600 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 700 1600 0 0 {name=R31 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1600 0 0 {name=l162 lab=VDD}
+C {sky130_fd_pr/res_xhigh_po.sym} 700 1600 0 0 {name=R31 W=5.73 L=66.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1570 0 1 {name=l163 lab=s3_7}
 C {lab_pin.sym} 700 1630 0 1 {name=l164 lab=t5}
-C {lab_pin.sym} 680 1600 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 680 1600 0 0 {name=l165 lab=VDD}
 T {bit 3 segment, 8 units} 0 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1600 0 0 {name=M19 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 1570 0 1 {name=l166 lab=t4}
@@ -275,9 +275,14 @@ W halves from bit to bit, so Ron doubles as the segment does. Bit 4 sits
 between bits 2 and 3: at the mid-scale step three switches near VDD and one
 below bit 4 turn on, their gate drive averages that of bit 4, and
 Ron0+Ron1+Ron2+Ron3-Ron4 stays near 0 at every corner} -600 -340 0 0 0.2 0.2 {}
-T {unit: res_xhigh_po W 1.41 L 16, about 24 k, every unit identical so the ratio holds
-over process; 127.5 units at the centre code, so a unit is 0.784 %. L 16 keeps the
-distributed RC of the string, and with it the assertion delay, at a quarter of L 32} 0 -180 0 0 0.2 0.2 {}
+T {trim unit: res_xhigh_po W 5.73 L 66.9, 23.6 k, 0.3 % under a fixed unit. Sigma 0.24 %
+(4.64 % / sqrt(W L)) keeps the spread of the 16 against 15 unit step at mid-scale inside the
+2 to 3 % of a step left under 0.8 %. L is set for a mean step of 0.778 % of the centre threshold,
+just over 12 % of reach in 15.5 steps. W 5.73 is a standard width of the PDK.
+Body on VDD (an n-well in the layout): the well capacitance of the segments then follows a
+supply step, where on the substrate it holds up the top of the string and slows the assertion} 0 -480 0 0 0.2 0.2 {}
+T {fixed unit: res_xhigh_po W 1.41 L 16, about 24 k. The trim removes their mismatch, so they
+stay small, and L 16 keeps the distributed RC of the string, and the assertion delay, short} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 2000 0 0 {name=R32 W=1.41 L=16 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1970 0 1 {name=l186 lab=t5}
 C {lab_pin.sym} 0 2030 0 1 {name=l187 lab=u1}

@@ -15,4 +15,9 @@ Cw_vdiv vdiv VSS 4f
 Cw_cs_out cs_out VSS 3f
 Cw_filt filt VSS 3f
 Cw_ready_n ready_n VSS 5f
+
+* coupling of the high-impedance inputs to VDD through their neighbours, so a
+* supply step reaches them as it will in silicon
+Ccv_vref vref VDD 1f
+Ccv_vdiv vdiv VDD 1f
 .ends monrail

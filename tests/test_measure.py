@@ -130,3 +130,41 @@ def test_wrdata_reader(tmp_path):
         monitor.read_wrdata(garbled, ["v(a)"])
     with pytest.raises(monitor.SimulationError):
         monitor.read_wrdata(tmp_path / "missing.dat", ["v(a)"])
+
+
+def test_low_supply_fraction_of_a_known_ramp():
+    time = np.linspace(0, 2e-6, 2001)
+    vdd = np.minimum(1.8, 1.8 * time / 1e-6)
+    # RST_N follows 30 % of VDD up to 0.6 V, then 10 %; after 0.9 V it is released
+    rst = np.where(vdd < 0.6, 0.3 * vdd, 0.1 * vdd)
+    rst[vdd >= 0.9] = vdd[vdd >= 0.9]
+    assert measure.rising_fraction_max(time, vdd, rst) == pytest.approx(0.3, abs=1e-6)
+    # the same ramp whose high fraction comes after 0.6 V
+    late = np.where(vdd < 0.6, 0.1 * vdd, 0.3 * vdd)
+    late[vdd >= 0.9] = vdd[vdd >= 0.9]
+    assert measure.rising_fraction_max(time, vdd, late) == pytest.approx(0.3, abs=1e-6)
+    # below 0.4 V RST_N may follow VDD without counting
+    early = np.where(vdd < 0.39, vdd, 0.05 * vdd)
+    early[vdd >= 0.9] = vdd[vdd >= 0.9]
+    assert measure.rising_fraction_max(time, vdd, early) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_low_supply_fraction_needs_the_window():
+    time = np.linspace(0, 1e-6, 101)
+    low = 0.8 * time / 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.rising_fraction_max(time, low, 0.1 * low)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_fraction_max(time, low, np.full(50, 0.1))
+    with pytest.raises(measure.MeasureError):
+        measure.rising_fraction_max(time, low + 1.0, 0.1 * low, low=0.9, high=0.4)
+
+
+def test_low_supply_worst_of_both_ramps():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import powerup
+
+    assert powerup.worst_fraction([0.05, 0.18]) == 0.18
+    assert powerup.worst_fraction([0.18, 0.05]) == 0.18
+    with pytest.raises(measure.MeasureError):
+        powerup.worst_fraction([])

@@ -116,3 +116,146 @@ reference). The longer keeper charges `ready_n` more slowly in a dip to
 2.02 µs at ss −40 °C, against 1.94 µs unscaled: the narrower pair of the fix
 above left too little margin. Not fixed yet; the comparator's slew into outa
 is the part to shorten.
+
+## Follower cascode lowered vref
+
+An NMOS cascode on the drains of the followers MN4 (for the line
+sensitivity of the startup row) dropped vref from 0.141 to 0.131 V, and its
+drift from −40 to 85 °C became −1.6 mV at tt. The lost 10 mV had come from
+the barrier lowering of the followers at 1.66 V of VDS. The zero-drift vref
+rises with the followers' length (127 mV at L = 1.5 µm, 135 mV at 2 µm), so
+the pair now uses eight nfet_01v8_lvt followers of W = 2.7, L = 3 µm at 3.5
+times the current density of MN1: vref 0.142 V, drift 0.19 mV at tt (DC
+runs of the reference alone, schematic).
+
+## Cascode bias left the followers in triode
+
+A single nfet_01v8 diode of W = 0.42, L = 4 µm at 7 nA set the cascode gate
+ncas at 0.49 V, which left MN4 with 10 mV of VDS. Two nfet_01v8_lvt diodes
+of L = 4 µm in series at 21 nA give 0.91 to 1.08 V over the corners and
+about 0.4 V of VDS on MN4.
+
+## Start-up kick came late with its pull-up gated by ncas
+
+With the gates of the start-up pull-up on ncas, that node floated up to
+0.44 VDD while the loop was off, and the kick came only at 1.45 V on the
+100 µs ramp: the startup row read 1.526 V at tt and 1.704 V at ss_cold. The
+gates are back on nb, with four devices of L = 8 µm in series to halve the
+running current (59 nA at tt), and the row reads 1.08, 1.19 and 0.79 V at
+tt, ss_cold and ff_hot (startup bench, schematic).
+
+## Loop current followed VDD through MP1
+
+The loop current moved by about 30 %/V (205 to 148 nA from 1.8 to 1.0 V at
+tt) because MP1, now pfet_01v8_lvt at L = 1 µm, sat at a VSD of 1.3 V
+against 0.44 V on the diode MP2. The line sensitivity of vref was 2.0 mV/V.
+A wide-swing cascode MPC1 with its own bias brought it to 0.34 mV/V, and
+the loop, which then carried 150 nA, got eight units MN2 instead of four.
+While the loop is off, the cascode gate pcas floats near VDD and MPC1 stays
+off: the kick then held pbias low for good and drew 44 µA at ss. The
+start-up now pulls pcas down during the kick (MS8).
+
+## Ready detector against the resistor pull-up
+
+With the always-on res_xhigh_po pull-up of `ready_n` (6.6 MΩ), the low-VT
+replica follows the loop down to about 0.7 V at ss −40 °C, while the
+pull-up current falls with VDD, so a 3:1 mirror held `ready_n` at 0.18 V at
+0.7 V and a 10 ns dip did not assert. A quarter of a loop unit is now taken
+from the replica current before the mirror, so the trip no longer depends
+on the resistor, and a low-VT switch MN10 doubles that while `ready_n` is
+high (hysteresis). The 10 ns dip to 0.7 V then asserts in 0.92 µs at
+ss_cold (1.09 µs with the pull-up at R × 1.17). A first version subtracted
+half a unit and a whole unit with `ready_n` high: over 24 seeds at ss two
+dies never released, because the replica of a mismatched die carries as
+little as 0.79 of a unit. The release now needs about 0.7 unit and the mirror
+is 8:1, so the pull-up adds a sixth of a unit to each trip point; ten seeds
+at ss −40 °C all release (trim bench, schematic).
+
+## The pull-up of ready_n ran away at ff 85 °C
+
+Six res_xhigh_po segments of L = 150 µm for the 6.6 MΩ pull-up gave a false
+state at ff 85 °C in the production-trim runs: `ready_n` at about 185 kV
+with VDD near 0.95 V, so the dip and powerup benches failed. The model's
+voltage coefficient turns the body resistance negative at a high field,
+which Newton can reach from a large step. Twelve segments of L = 75 µm, the
+same resistance, stayed normal in the same runs.
+
+## Loads matched by area were too slow
+
+Comparator loads in weak inversion of 160 µm² each (W = 16, L = 10 µm) kept
+the spread of the hysteresis over seeds to 12 to 20 %, but the comparator
+alone took 5 to 6 µs to flip on a supply step to 1.40 V. A 13 mV overdrive
+steers only about 0.1 µA of the tail into the load gates on outa. Block
+sweeps gave decision time times spread squared roughly constant: 10 % of
+spread costs about 5 µs. The loads went back to 12 µm², and then to 6 µm²
+at the same W/L for the step row (below).
+
+## Hysteresis lost at ff 85 °C with a weak-inversion pair
+
+pfet_01v8_lvt input pairs of W = 20 µm at L = 2 to 6 µm lost 22 to 55 % of
+their hysteresis at ff 85 °C against tt (0.7 to 1.1 mV input-referred at
+L = 4 µm). At each trip the two drains differ by about 0.45 V, and the
+drain conductance of a short pair favours the low side, which cancels the
+hysteresis. A pair of W = 8, L = 8 µm (two a side, IC 1.1) keeps the ratio
+of ff to tt at 0.93 to 0.99. Loads in stronger inversion (W = 0.42 to 1 µm,
+L = 10 to 40 µm) ran out of headroom at 85 °C: outa came within 0.1 V of the
+tail, the pair went into triode, and the hysteresis fell to 0.03 to 0.25 mV.
+
+## Sinks beside the loads took the whole side current
+
+Sinks on outa and outb biased from a third input device on the tail through
+a 4.5:1 mirror carried 297 nA of a side's 300 nA, the loads carried 1 nA and
+the hysteresis vanished. The sinks now come from half a pbias unit and carry
+about half of a side at the trip, so a given load mismatch moves the
+hysteresis half as much.
+
+## Hysteresis over seeds is still outside 20 to 50 mV
+
+After the low-VT pair, the sinks and the cross-quad loads, the hysteresis
+at the trimmed code spreads over 14.5 to 71.0 mV across ten seeds at −40
+and 85 °C (tt, schematic, 11 of 19 runs outside). The current mismatch
+between a cross and a diode load is σ = 3.4 to 4.0 % at 12 µm² against
+β − 1 = 6.6 %, a ratio of 0.52 to 0.61 where the plan asks for 0.067. The
+loads cannot leave moderate inversion within the headroom at 1.40 V, and
+they cannot grow without breaking the step row. Attempts recorded above:
+larger loads (too slow), loads in strong inversion (no headroom at 85 °C),
+a weak-inversion pair (no hysteresis at ff 85 °C), sinks. The project row
+`hysteresis_seeds` stays open with this figure.
+
+## outa and outb coupled in the first comparator layout
+
+Parallel metal3 tracks from outa and outb to trunks at the cell edge gave
+25 fF between the two nodes, and the extracted decision time was 1.85 µs
+against 1.34 µs on the schematic. A floorplan on one axis with local trunks
+brought the coupling to 4.1 fF.
+
+## The step at ss −40 °C slowed to 1.80 µs with the new comparator
+
+On the repaired circuit the step from 1.8 to 1.40 V asserted after 1.80 µs
+at ss_cold (schematic), with 0.2 to 0.3 µs more expected from extraction.
+Loads of half the area at the same W/L (W = 1.25 and 1.335 µm, L = 5 µm)
+gave 1.38 µs with the hysteresis unchanged (34.4 against 36 mV at ss_cold).
+A fourth tail unit gave 1.48 µs but raised the hysteresis by 6 mV and the
+current by 0.2 µA. The body of the pair on the tail node instead of VDD gave
+3.15 µs and was not kept.
+## Trim units on the substrate slowed the assertion at ss −40 °C
+
+With the 31 switched units grown to W 5.73, L 66.9 µm and their body on VSS,
+the step from 1.8 to 1.40 V asserted after 2.57 µs at ss_cold, against
+1.94 µs before (schematic, step bench). Each large unit adds about 40 fF of
+poly-to-substrate capacitance at the top of the string, and after the step
+those nodes discharge slowly through the segments, so vdiv lags VDD. The
+trim units now sit in an n-well tied to VDD by its n-tap ring, so this
+capacitance follows the supply: 1.84 µs at ss_cold and 1.25 µs at tt on the
+schematic, 1.96 and 1.33 µs with the extracted divider.
+
+## First trim unit length missed trim_span
+
+The trim unit's length was first set from the resistor model alone, at
+66.4 µm for a step of 0.7765 %. The span was then 11.95 % at tt, because the
+on-resistance of the switches shortens both ends of the range. L = 66.9 µm
+gives a span of 12.05 % and a mean step of 0.778 % (divider bench, tt,
+schematic). W 5.73, L 65 is not the same resistance as W 1.41, L 16 in the
+kit's model (22.94 against 23.68 kΩ), because of the head resistance and
+the width offset.
+
