@@ -223,7 +223,9 @@ def fine_thresholds(bench, code, guess, temp=None, name="fine", window=0.04):
     points.append((t, start))
     t_bottom = t + ramp(start, bottom, SLOW)
     points.append((t_bottom, bottom))
-    top = start + 2 * window
+    # the way back covers at least 200 mV above the bottom, so a die whose
+    # hysteresis lies far outside its limits still gives both thresholds
+    top = min(max(start + 2 * window, bottom + 0.2), 1.8)
     end = t_bottom + ramp(bottom, top, SLOW)
     points.append((end, top))
     data = bench.simulate(f"{name}_{code}", supply(points) + monitor(code),

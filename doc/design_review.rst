@@ -3,9 +3,14 @@ Design review
 
 The plan was reviewed before any circuit existed, by readers who had only the
 specification and the plan and who worked concrete cases by hand. A second
-reading of the plan and the specification added the cases S1 to S5. The
-table keeps each case, its severity, the fix, and the test or run that covers
-it. "Not covered yet" means that no run of the project exercises the case.
+reading of the plan and the specification added the cases S1 to S5, and the
+review of the revision after the first build added V1 to V5. The table keeps
+each case, its severity, the fix, and the test or run that covers it. "Not
+covered yet" means that no run of the project exercises the case. Figures
+marked "extracted" come from ``signoff run signoff/models.toml`` with the
+reference, comparator and divider extracted from their layouts and the
+deglitch and output cells on the schematic, run on 2026-12-25 on the circuit
+of the commit that added the layouts.
 
 .. list-table::
    :header-rows: 1
@@ -36,36 +41,34 @@ it. "Not covered yet" means that no run of the project exercises the case.
        comparator: a replica of the comparator's tail and input device pulls
        it down against half a mirror unit and a low-VT keeper, and the pull-down
        is open while the loop is off (S2, S5).
-     - ``hold_fast``, ``hold_slow``; project rows ``dip_assert`` and
-       ``dip_hold`` (dips to 0.7 V, every corner). ``dip_hold`` is met;
-       ``dip_assert`` is open (5.15 µs at ss_cold for a 10 ns dip to
-       0.7 V).
+     - ``hold_fast``, ``hold_slow``, ``low_supply``; project rows
+       ``dip_assert`` and ``dip_hold`` (dips to 0.7 V, every corner).
+       ``dip_hold`` and ``low_supply`` are met; ``dip_assert`` is open
+       (extracted: 2.15 µs at tt, 7.07 µs at ss_cold, see V1).
    * - R3
      - serious
      - Load mismatch moves the hysteresis by about ±14 mV across seeds.
      - Loads at a high inversion coefficient, drawn common-centroid.
-     - ``hysteresis``; project row ``hysteresis_seeds`` (ten seeds at −40
-       and 85 °C), which is open: 12.5 to 76.5 mV at tt on the schematic.
-       The fix of the plan did not hold; the common-centroid layout is not
-       built yet.
+     - ``hysteresis`` (extracted: 26.6 to 41.2 mV, met); project row
+       ``hysteresis_seeds``, open (see V4). The loads are drawn as a
+       cross-quad.
    * - R4
      - serious
      - Uneven mid-scale step from switch resistance and unit mismatch.
      - s = 0.785 %, units 1.41 µm wide, ΣRon(bits 0–3) − Ron4 kept near
        zero by the switch widths and the segment order.
      - ``trim_step``, ``trim_span`` (divider bench, every corner), met;
-       project row ``trim_step_seeds`` (ten seeds at every corner), open:
-       0.789 to 0.844 %. The 12 % span of 32 codes needs a step of at least
-       0.774 %, so the segments need less mismatch, not a smaller step.
+       project row ``trim_step_seeds`` (ten seeds at every corner), met on
+       the extracted divider: 0.779 to 0.799 % (see V5).
    * - R5
      - serious
      - pfet_01v8 thresholds near −1.06 V cut off the tail at 1.40 V, slow
        and cold.
      - Short-L PMOS (0.2 to 0.25 µm) for every device that carries
        headroom; vref low.
-     - ``assert_time`` (1.94 µs at ss_cold, met) and ``startup`` (open at
-       every corner, from the line sensitivity of vref rather than headroom).
-       The crossing runs outside CI are not done yet.
+     - ``assert_time`` (extracted: 1.92 µs at ss_cold, met) and
+       ``startup``; the crossing runs of ``make crossings`` (see V2 and the
+       crossing record).
    * - R6
      - serious
      - A res_xhigh_po bias resistor hides its temperature coefficient in
@@ -85,10 +88,8 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - τ spans 160 to 380 ns in silicon.
      - Rows must hold over that range.
      - ``make tau``: step, noise and dip at every corner with the filter
-       resistor scaled by 0.87 and 1.18, outside CI. Run on the schematic
-       at commit 3b01688's circuit: noise met at both scales; with 1.18,
-       ``assert_time`` is 2.02 µs at ss_cold, a miss (1.94 µs unscaled),
-       so the row does not yet hold over the whole spread (listed).
+       resistor scaled by 0.87 and 1.18, outside CI; the figures are in
+       ``doc/crossings.md``.
    * - R9
      - minor
      - The trim reaches 1.54 V only from 1.375 to 1.750 V.
@@ -169,3 +170,60 @@ it. "Not covered yet" means that no run of the project exercises the case.
      - Sags held at 0.9 and 1.0 V and dips to 0.7 V in the dip bench
        (``dip_assert``): all assert, the slowest after 5.15 µs (10 ns dip
        to 0.7 V, ss_cold), so the row is open.
+   * - V1
+     - serious
+     - A pull-up of ``ready_n`` with its gate on a rail spans 700× in
+       current from ss at 0.7 V to ff at 1.98 V, so it either holds reset
+       at ff_hot or leaves a dip unasserted at ss_cold.
+     - Pull-up of res_xhigh_po, 6.6 MΩ in twelve segments (0.27 µA at tt),
+       in the deglitch cell. The ready detector takes a quarter loop unit
+       (half with ``ready_n`` high) from the replica current and mirrors the
+       rest 8:1, so its trip no longer depends on the resistor.
+     - ``low_supply`` (extracted: RST_N at most 0.085 of VDD from 0.4 to
+       0.9 V, met); ``dip_assert`` with the pull-up at R × 1.17 at ss_cold
+       (schematic reference: 1.09 µs for the 10 ns dip to 0.7 V). On the
+       extracted reference the dip to 0.7 V takes 4.9 µs at ss_cold, so
+       ``dip_assert`` is open.
+   * - V2
+     - serious
+     - pfet_01v8_lvt at L = 0.35 µm conducts 0.3 to 0.6 µA with its gate at
+       VDD at ff 85 °C.
+     - Every low-VT PMOS that sets a current has L ≥ 1 µm; switches and
+       start-up pull-ups stay standard-VT. The tail's copy ratio at ff_hot
+       is 1.28 (written beside the tail).
+     - ``hysteresis`` at ff_hot (extracted: 26.6 mV, met);
+       ``assert_time`` at ss_cold (1.92 µs, met).
+   * - V3
+     - serious
+     - The follower's drain on VDD alone moves vref by more than 2 % from
+       1.35 to 1.8 V.
+     - NMOS cascode on the followers' drains with a loop-biased gate, a
+       wide-swing cascode on MP1 and a cascode on the MN2 drains. Line
+       sensitivity of vref from 1.30 to 1.98 V: 0.16 to 0.20 mV/V with
+       ideal mirrors and 0.31 to 0.35 mV/V with the real ones (extracted
+       reference alone, row ``vref_line``).
+     - ``startup``: 0.75 to 1.27 V at tt and ff_hot (extracted), met;
+       1.354 V at ss_cold, 4 mV over the limit, where the loop starts late
+       on the 100 µs ramp (1.18 V on the schematic). Open.
+   * - V4
+     - serious
+     - The spread of the hysteresis goes as σ(ΔI/I) / (β − 1); at 0.14 a
+       3σ die lands outside 20 to 50 mV.
+     - Pair of pfet_01v8_lvt W = 8, L = 8 µm (two a side), cross-quad
+       loads at β = 1.068, sinks that take half of each side's current.
+       The ratio reached is 0.52 to 0.61 at 12 µm² a load, and the loads
+       were then halved in area for the step row.
+     - ``hysteresis_seeds``, open: the loads cannot leave moderate inversion
+       within the headroom at 1.40 V, and larger loads slow the step row
+       (design failures).
+   * - V5
+     - serious
+     - Four times the unit area still leaves 42 % of dies with a step over
+       0.8 %.
+     - The 31 switched units are res_xhigh_po W = 5.73, L = 66.9 µm in an
+       n-well tied to VDD, s = 0.778 %; the fixed units stay W = 1.41,
+       L = 16 µm. The segments are interleaved in a mirror-symmetric column
+       order with dummies at both ends.
+     - ``trim_step_seeds`` (extracted divider: 30 of 30 seeds at most
+       0.799 %), ``trim_span`` (12.05 %), ``divider_step`` and
+       ``divider_span`` on the extracted divider alone.

@@ -1,6 +1,5 @@
 monrail output block testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include ../../build/netlist/monrail_output.spice
 
 .param vdd=1.8

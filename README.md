@@ -29,49 +29,72 @@ threshold difference of nfet_01v8 and nfet_01v8_lvt. The comparator's
 common-source stage drives the deglitch filter, whose node filt is high only
 while the supply is good, and the output block squares filt with a Schmitt
 trigger and drives RST_N. A clamp in the deglitch cell holds filt at VSS while
-`ready_n` is high. `ready_n` is the output of a current comparator in the
-reference: a replica of one comparator tail unit in series with one input
-device pulls it down, half a mirror unit and a low-VT keeper pull it up, so
-`ready_n` rises, and reset is held, wherever the comparator's input pair has
-lost half to 70 % of its current. The pull-down is open while the bias loop is off, so
-the start-up kick also reads as not ready.
+`ready_n` is high. `ready_n` is pulled up by an always-on res_xhigh_po
+resistor of 6.6 MΩ in the deglitch cell and pulled down by a current
+comparator in the reference: a replica of one comparator tail unit in series
+with one input device of the pair, less a quarter of a loop unit, is mirrored
+8:1 onto `ready_n`. `ready_n` therefore rises, and reset is held, wherever the
+comparator's input pair has lost more than about 60 % of its current, and
+while the bias loop is off.
+
+The PMOS devices that carry headroom (bias mirror, comparator tail, pair and
+common-source load) are pfet_01v8_lvt at L ≥ 1 µm. pbias is the gate of a
+diode-connected pfet_01v8_lvt of W = 2, L = 1 µm at the 200 nA unit current,
+and every pbias copy in the comparator is that same device. The reference
+cascodes its loop and its followers, so vref moves by 0.31 to 0.35 mV per volt
+of VDD.
 
 ## Results
 
-Every figure below is from `signoff run signoff/models.toml` as CI runs it
-from a clean clone, on the circuit of commit 3b01688 (unchanged since; run of
-2026-12-25), and every one is a schematic simulation (no layout or model
-exists yet). The per-corner ranges of trim_step_seeds are from
-`signoff sim signoff/models.toml divider --samples 10` at each corner on the
-same circuit. Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C,
-high R and C), ff_hot (1.98 V, 85 °C, low R and C). Rows with mismatch give
-the range over their seeds; the others are the nominal die. The limits of the
-locked rows are the specification's; rows marked "project" are the design
-review's own.
+Two sets of figures are given. "Extracted" is `signoff run
+signoff/models.toml` as CI runs it, with the reference, comparator and
+divider extracted from their layouts (capacitance only) and the deglitch and
+output cells on their schematics; "schematic" is `signoff sim
+signoff/models.toml` on every bench with `--schematic --samples 0`, the
+nominal die with every cell on its schematic. Both were run on 2026-12-25
+on the circuit of the commit that added the layouts. Corners: tt (1.8 V,
+27 °C), ss_cold (1.65 V, −40 °C, high R and C), ff_hot (1.98 V, 85 °C, low R
+and C). Rows with mismatch give the range over their seeds; the others are
+the nominal die. The limits of the locked rows are the specification's; rows
+marked "project" are the design review's own.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| vth_fall_trimmed: falling threshold at the 27 °C code, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.529 to 1.559 V over all 90 runs | | | met |
-| hysteresis, trimmed code | 20 to 50 mV | 35.5 | 44.6 | 21.6 | met |
-| untrimmed threshold (stretch), 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.454 to 1.645 V over all 90 runs | | | met |
-| trim_step | ≤ 0.8 % | 0.782 | 0.786 | 0.781 | met |
-| trim_span | ≥ 12 % | 12.07 | 12.07 | 12.07 | met |
-| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.555 | | | met |
-| function | 1.380 to 1.725 V | 1.555 | 1.504 | 1.625 | met |
-| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.08 | | | met |
-| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.787 | 0.798 | 0.770 | met |
-| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 1.29 | 1.94 | 0.84 | met |
-| hold_fast, 1 µs ramp | ≥ 0 mV | 222.6 | 211.4 | 224.8 | met |
-| hold_slow, 100 µs ramp | ≥ 0 mV | 105.5 | 135.5 | 83.2 | met |
-| startup, vref within 2 % | ≤ 1.35 V | 1.516 | 1.500 | 1.526 | open |
-| model_agreement | ≤ 8 mV | no model yet | | | open |
-| dip_assert (project) | ≤ 2 µs | 2.00 | 5.15 | 1.55 | open |
-| dip_hold (project) | ≥ 0 mV | 70.9 | 89.1 | 57.1 | met |
-| hysteresis_seeds (project), tt, 10 seeds at −40 and 85 °C | 20 to 50 mV | 12.5 to 76.5 mV | | | open |
-| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | 0.790 to 0.842 | 0.791 to 0.836 | 0.789 to 0.844 | open |
+| row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | status |
+|---|---|---|---|---|
+| vth_fall_trimmed: falling threshold at the 27 °C code, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.535 / 1.550 / 1.548 (nominal, 27 °C) | 1.530 to 1.559 over all 90 runs | met |
+| hysteresis, trimmed code | 20 to 50 mV | 36.6 / 34.7 / 22.8 | 41.2 / 40.4 / 26.6 | met |
+| untrimmed threshold (stretch), 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.584 / 1.538 / 1.648 (nominal) | 1.496 to 1.659 over all 90 runs | met |
+| trim_step | ≤ 0.8 % | 0.781 / 0.785 / 0.780 | 0.781 / 0.785 / 0.780 | met |
+| trim_span | ≥ 12 % | 12.05 / 12.05 / 12.05 | 12.05 / 12.05 / 12.05 | met |
+| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.584 | 1.581 | met |
+| function | 1.380 to 1.725 V | 1.584 / 1.537 / 1.648 | 1.581 / 1.535 / 1.646 | met |
+| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.65 | 2.66 | met |
+| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.787 / 0.807 / 0.770 | 0.799 / 0.815 / 0.792 | met |
+| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 0.94 / 1.37 / 0.59 | 1.29 / 1.92 / 0.85 | met |
+| hold_fast, 1 µs ramp | ≥ 0 mV | 228.9 / 215.7 / 229.6 | 213.6 / 212.7 / 227.0 | met |
+| hold_slow, 100 µs ramp | ≥ 0 mV | 59.9 / 77.6 / 49.9 | 69.1 / 87.0 / 57.4 | met |
+| startup, vref within 2 % | ≤ 1.35 V | 1.079 / 1.181 / 0.719 | 1.266 / 1.354 / 0.754 | open |
+| model_agreement | ≤ 8 mV | no model yet | | open |
+| low_supply (project), highest RST_N / VDD from 0.4 to 0.9 V | ≤ 0.2 | 0.084 / 0.085 / 0.073 | 0.084 / 0.085 / 0.073 | met |
+| dip_assert (project) | ≤ 2 µs | 1.86 / 2.75 / 1.51 | 2.15 / 7.07 / 1.72 | open |
+| dip_hold (project) | ≥ 0 mV | 38.5 / 49.1 / 33.2 | 44.8 / 55.4 / 38.1 | met |
+| hysteresis_seeds (project), tt, 10 seeds at −40 and 85 °C | 20 to 50 mV | | 15.1 to 108.5 mV, 9 of 20 outside | open |
+| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | | 0.780 to 0.794 / 0.781 to 0.799 / 0.779 to 0.793 | met |
 
-The open rows and the parts not built yet are listed in `signoff/pending`,
-which CI prints. With those rows listed, `signoff run` ends in SIGNOFF OPEN,
+The drawn cells alone (`signoff run signoff/analog.toml`, extracted, same
+day and circuit) pass DRC, LVS and every row:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vref, reference alone | 0.13 to 0.16 V | 0.1419 | 0.1376 | 0.1471 |
+| vref_line, 1.30 to 1.98 V | ≤ 3 mV/V | 0.33 | 0.35 | 0.31 |
+| input_hysteresis, comparator alone | 1.8 to 4.6 mV | 3.63 | 3.17 | 3.39 |
+| divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.780 |
+| divider_span, divider alone | ≥ 12 % | 12.05 | 12.05 | 12.05 |
+
+The planted layout fault (vref routed beside cs_out, 9 fF) brings the
+input hysteresis to 1.12 to 1.48 mV and is caught. The open rows and the
+parts not built yet are listed in `signoff/pending`, which CI prints. With
+those rows listed, `signoff run signoff/models.toml` ends in SIGNOFF OPEN,
 which is not a sign-off.
 
 ## Ports
@@ -84,7 +107,7 @@ which is not a sign-off.
 | RST_N | output | reset, active low, push-pull, low from VDD = 0.9 V up to the threshold |
 
 The trim code c from −16 to +15 sets the falling threshold to
-Vth0 · (1 + (c + ½) · 0.785 %), where Vth0 is the die's own centre threshold.
+Vth0 · (1 + (c + ½) · 0.778 %), where Vth0 is the die's own centre threshold.
 Production picks the code at 27 °C whose falling threshold on a 1 mV/µs ramp
 lies nearest 1.54 V.
 
@@ -100,10 +123,11 @@ between its two thresholds during a sag.
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice,
-xschem, Python 3 with NumPy and pytest, and the sign-off command
-`signoff`, which judges every row of the specification. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
-failure stands in `signoff/pending`.
+xschem, Magic, Python 3 with NumPy and pytest, and the sign-off command
+`signoff`, which judges every row of the specification, runs DRC, LVS and
+extraction of the drawn cells, and plants the layout fault. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
+every failure stands in `signoff/pending`.
 
 On a fresh machine:
 
@@ -116,23 +140,43 @@ make typ          # the whole monitor on transistors at the typical corner
 |---|---|
 | `make netlist` | netlists the five leaf schematics with xschem into build/netlist |
 | `make size` | W, L, inversion coefficient and intended current of every analog transistor |
-| `make typ` | every bench once at the typical corner, without mismatch; it fails while a row at tt is missed, as startup and dip_assert are now |
+| `make typ` | every bench once at the typical corner, without mismatch; it fails while a row at tt is missed |
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
-| `make mc` | the trim bench over the ten mismatch seeds at the typical corner |
+| `make mc` | the trim bench over 100 fixed seeds at tt and 27 °C, with a summary of the misses (outside CI) |
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
 | `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18 (outside CI) |
-| `make check` | what CI runs: netlists, unit tests, `signoff run`, the pending list |
-| `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; they fail and say so |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
+| `make layout` | draws the reference, comparator and divider with their Magic scripts and runs DRC |
+| `make pex` | LVS and capacitance extraction of the drawn cells into build/extracted |
+| `make check` | what CI runs: netlists, layout, unit tests, `signoff run` on both configurations, the pending list |
+| `make model`, `make datasheet` | not built yet; they fail and say so |
+
+`signoff/models.toml` judges the specification's rows on the whole monitor,
+with the reference, comparator and divider extracted from their layouts and
+the deglitch and output cells on their schematics. `signoff/analog.toml`
+judges the drawn cells alone: DRC, LVS, extraction, one row each on a bench
+of that cell, and the planted layout fault.
 
 ## Design notes
 
 The leaves are xschem schematics in `cells/`, one block a file, with the
-reason for each size beside the device. The divider and comparator contain
-long regular arrays, so short scripts beside them type the schematics out.
-The top, `spice/monrail.spice`, is hand-written SPICE and carries the
-estimated wire loads between the blocks. The specification asks for no
-digital logic: TRIM is static and its polarity inverters are transistors in
-the divider, so there is no RTL and no OpenROAD flow.
+reason for each size beside the device. The divider contains long regular
+arrays, so `cells/divider_units.py` types its schematic out. The top,
+`spice/monrail.spice`, is hand-written SPICE and carries the estimated wire
+loads between the blocks and the coupling of vref and vdiv to VDD. The
+specification asks for no digital logic: TRIM is static and its polarity
+inverters are transistors in the divider, so there is no RTL and no OpenROAD
+flow.
+
+The layouts are Magic Tcl scripts in `layout/`, one a drawn cell, each
+opening with its floorplan and matching; `layout/*.png` are pictures of them.
+The divider interleaves the five trim segments in a mirror-symmetric column
+order with dummy columns, the comparator's pair is ABBA and its loads a
+cross-quad, and the reference places the threshold-difference pair and the
+ready mirror about their centres. The cells measure 122 × 50 µm (reference),
+125 × 46 µm (comparator) and 153 × 167 µm (divider), so the core is larger
+than the 200 µm by 200 µm that the plan budgeted once the divider's 31 trim
+units grew to W = 5.73 µm.
 
 Every analog transistor is sized by the inversion coefficient. `sizing/`
 extracts the slope factor and the square specific current of nfet_01v8,
@@ -143,11 +187,14 @@ of every device. `python3 sizing/cs.py` solves the common-source cases of
 Table 1 and Problems 1 to 6, which the unit tests check.
 
 The benches are in `benches/`. `divider`, `cycle`, `current` and `startup` are
-plain ngspice decks. `trim`, `step`, `noise`, `powerup` and `dip` are command
+plain ngspice decks, and `benches/blocks/` holds the block benches of the
+drawn cells. `trim`, `step`, `noise`, `powerup` and `dip` are command
 benches, because their stimulus depends on the circuit: the step, noise,
 powerup and dip runs first repeat the production trim at 27 °C and run at
 the code that it picks, and the hold rows take their rising threshold from a
-ramp that turns back just below the falling threshold. Each bench prints a figure only when its precondition held.
+ramp that turns back just below the falling threshold. Each bench prints a
+figure only when its precondition held.
 
 The design review of the plan and its cases are in `doc/design_review.rst`,
-and each design failure met so far is in `doc/failures.md`.
+each design failure met so far is in `doc/failures.md`, and the runs outside
+CI are recorded in `doc/crossings.md` and `doc/mismatch.md`.

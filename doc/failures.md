@@ -259,3 +259,30 @@ schematic). W 5.73, L 65 is not the same resistance as W 1.41, L 16 in the
 kit's model (22.94 against 23.68 kΩ), because of the head resistance and
 the width offset.
 
+
+## Bias mirror split into halves in the first reference layout
+
+The first layout of the reference drew MP1, MP2 and MP5 (pfet_01v8_lvt
+W = 2, L = 1 µm) each as two devices of W = 1 µm for a common-centroid row.
+LVS merges them, but the kit's models bin by the width of a finger, so the
+extracted diode needed 20 mV less VSG than the schematic's, and every single
+W = 2 µm copy in the comparator carried less current: on the extracted core
+the step to 1.40 V at ss −40 °C took 2.54 µs (2.09 µs with only the
+reference extracted, 1.38 µs on the schematic). The three devices are now
+single fingers of W = 2 µm side by side, and MNC4 (one finger of W = 8 µm in
+the schematic, drawn as two of 4 µm) was redrawn the same way. The step
+then takes 1.92 µs at ss_cold on the extracted core. Every device of the
+drawn cells now has the schematic's finger width.
+
+## Start-up and dips slower on the extracted reference
+
+With the reference extracted, the startup row reads 1.354 V at ss_cold
+(1.18 V on the schematic): on the 100 µs ramp the loop starts only near
+1.3 V, and until then vref follows the comparator's tail through the gate
+capacitance of the pair. The 10 ns dip to 0.7 V at ss_cold asserts after
+4.9 µs (0.92 µs with the schematic reference and an earlier comparator).
+The extracted reference adds about 15 fF between `ready_n` and each of rd
+and rn, and 60 fF from nb to VSS; which of its capacitances sets these
+delays was not isolated (removing the 23 fF from vref to VDD, or those on
+nb, moved the step at ss_cold by less than 0.06 µs on the first extracted
+reference). Not fixed; both rows stay open.

@@ -1,0 +1,43 @@
+# Runs outside CI: filter spread and crossings
+
+## Filter time constant at the ends of its spread
+
+`make tau` runs the step, noise and dip benches at the three corners of the
+specification with the deglitch resistor scaled by 0.87 and 1.18, the spread
+of res_xhigh_po over temperature that its model hides (design review R8).
+The reference, comparator and divider are extracted from their layouts, the
+deglitch and output cells are schematic. Run of 2026-12-25 on the circuit of
+the commit that added the layouts.
+
+| figure | limit | R × 0.87: tt / ss_cold / ff_hot | R × 1.18: tt / ss_cold / ff_hot |
+|---|---|---|---|
+| assert_time (µs) | ≤ 2 | 1.26 / 1.88 / 0.82 | 1.34 / 2.00 / 0.89 |
+| noise_immunity (V) | ≥ 0 | 0.799 / 0.815 / 0.792 | 0.799 / 0.815 / 0.792 |
+| dip_assert (µs, project) | ≤ 2 | 2.09 / 7.07 / 1.70 | 2.19 / 7.07 / 1.75 |
+| dip_hold (mV, project) | ≥ 0 | 44.9 / 55.5 / 38.1 | 45.5 / 55.8 / 37.8 |
+
+The step row holds at both scales, at ss_cold with 1.998 µs against 2 µs
+with the resistor at × 1.18, which leaves no margin. The dip row is missed
+at both scales as it is unscaled, and stays in the pending list. The local
+ripple of the noise bench at ss_cold is 112 mV, close to the bench's
+100 mV precondition, because the n-well under the divider's trim units adds
+about 2 pF from VDD to VSS.
+
+## Crossings of process, temperature, supply and passives
+
+`make crossings` runs each block's shortest bench, and the function and step
+benches of the whole monitor, at two crossings that the specification's
+three corners leave out: ss at −40 °C and 1.65 V with the resistors and
+capacitors low, and ff at 85 °C at the lowest supply, 1.65 V, with the
+resistors and capacitors high. Every cell is on its schematic here. Run of
+2026-12-25 on the same circuit (`signoff run benches/crossings.toml`).
+
+| figure | limit | ss_cold_rc_low | ff_hot_low_supply |
+|---|---|---|---|
+| vref of the reference alone (V) | 0.13 to 0.16 | 0.1386 | 0.1449 |
+| vref line sensitivity (mV/V) | ≤ 3 | 0.34 | 0.32 |
+| input hysteresis of the comparator alone (mV) | 1.8 to 4.6 | 2.84 | 2.43 |
+| largest trim step (%) | ≤ 0.8 | 0.785 | 0.781 |
+| trim span (%) | ≥ 12 | 12.01 | 12.07 |
+| function, falling threshold at code 00000 (V) | 1.380 to 1.725 | 1.550 | 1.624 |
+| assert_time (µs) | ≤ 2 | 0.94 | 0.94 |
