@@ -38,9 +38,9 @@ typ: netlist
 corners: netlist
 	signoff run $(CONFIG)
 
-# the trim bench over 100 fixed seeds at the typical corner and 27 C, on the
-# drawn core; outside CI, recorded in doc/mismatch.md. Both ends of the
-# temperature range run over ten seeds in CI.
+# the trim bench over 100 fixed seeds at the typical corner, at each temperature
+# of its rows (-40, 27 and 85 C), on the drawn core; outside CI, recorded in
+# doc/mismatch.md
 MC_SAMPLES ?= 100
 
 mc: netlist layout

@@ -142,7 +142,7 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make size` | W, L, inversion coefficient and intended current of every analog transistor |
 | `make typ` | every bench once at the typical corner, without mismatch; it fails while a row at tt is missed |
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
-| `make mc` | the trim bench over 100 fixed seeds at tt and 27 °C, with a summary of the misses (outside CI) |
+| `make mc` | the trim bench over 100 fixed seeds at tt, at −40, 27 and 85 °C, with a summary of the misses (outside CI) |
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
 | `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18 (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
