@@ -41,3 +41,8 @@ resistors and capacitors high. Every cell is on its schematic here. Run of
 | trim span (%) | ≥ 12 | 12.01 | 12.07 |
 | function, falling threshold at code 00000 (V) | 1.380 to 1.725 | 1.550 | 1.624 |
 | assert_time (µs) | ≤ 2 | 0.94 | 0.94 |
+| RST_N / VDD of the output block at VDD = 0.9 V with filt low | ≤ 0.2 | 7.1e-9 | 1.5e-8 |
+
+Every crossing holds, and `signoff run benches/crossings.toml` ends in SIGNOFF
+PASS. A first run stopped at the output block's bench, which fixed its own
+temperature at 27 °C. The bench now takes the corner's.
