@@ -36,9 +36,9 @@ rtail tail 0 2meg
 rload cs_out 0 4meg
 cpbias pbias 0 6f
 
-* vref: gates of the comparator's vref side (two W 8, L 8, body on the tail), wire, coupling to the supply
-xgate1 tail vref tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xgate2 tail vref tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* vref: gates of the comparator's vref side (two W 8, L 8, on the tail node), wire, coupling to the supply
+xgate1 tail vref tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xgate2 tail vref tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 cvref vref 0 4f
 ccouple vref vdd 1f
 
