@@ -95,7 +95,17 @@ pex: netlist layout
 crossings: netlist layout
 	signoff run benches/crossings.toml --out build/signoff/crossings
 
-model datasheet:
+# the behavioural model compiled for integration, then the model bench at
+# every corner: block runs give the parameters, and the model and the
+# transistors meet on the same 1 mV/us ramp (row model_agreement)
+build/model/monrail.osdi: model/monrail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: netlist layout build/model/monrail.osdi
+	signoff sim $(CONFIG) model --out build/signoff/model
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist

@@ -74,7 +74,7 @@ class Bench:
             raise SimulationError("cell netlist or top netlist missing")
         self.inverter = kit_cell("sky130_fd_sc_hd__inv_1", self.folder)
 
-    def deck(self, name, stimulus, analysis, vectors, temp=None):
+    def deck(self, name, stimulus, analysis, vectors, temp=None, control=()):
         header = self.header
         if temp is not None:
             header, count = re.subn(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
@@ -88,6 +88,7 @@ class Bench:
             f".include {self.inverter}",
             stimulus.rstrip(),
             ".control",
+            *control,
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -101,8 +102,8 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         return path, data
 
-    def simulate(self, name, stimulus, analysis, vectors, temp=None):
-        path, data = self.deck(name, stimulus, analysis, vectors, temp)
+    def simulate(self, name, stimulus, analysis, vectors, temp=None, control=()):
+        path, data = self.deck(name, stimulus, analysis, vectors, temp, control)
         if data.exists():
             data.unlink()
         log = self.folder / f"{name}.log"
@@ -150,12 +151,17 @@ def trim_pins(code):
     return "\n".join(lines) + "\n"
 
 
+def rst_load(load_supply="VDD"):
+    """RST_N driving a kit inverter and 20 fF of wire."""
+    return (f"Xload RST_N 0 0 {load_supply} {load_supply} rst_load sky130_fd_sc_hd__inv_1\n"
+            + "Cwire RST_N 0 20f\nCnext rst_load 0 5f\n")
+
+
 def monitor(code, load_supply="VDD"):
-    """The monitor with its trim code and RST_N driving a kit inverter and 20 fF of wire."""
+    """The monitor with its trim code and its RST_N load."""
     return (trim_pins(code)
             + "Xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST_N monrail\n"
-            + f"Xload RST_N 0 0 {load_supply} {load_supply} rst_load sky130_fd_sc_hd__inv_1\n"
-            + "Cwire RST_N 0 20f\nCnext rst_load 0 5f\n")
+            + rst_load(load_supply))
 
 
 def ramp(start, stop, rate):
@@ -210,9 +216,10 @@ def coarse_thresholds(bench, code, temp=None, name="coarse"):
     return rising, falling
 
 
-def fine_thresholds(bench, code, guess, temp=None, name="fine", window=0.04):
+def fine_thresholds(bench, code, guess, temp=None, name="fine", window=0.04, dut=None, control=()):
     """From a confirmed release at 1.8 V, down at 1 mV/us through the
     guessed falling threshold, then back up at 1 mV/us from just below it.
+    `dut` gives the device under test for a code (the monitor by default).
     Returns (rising, falling)."""
     from measure import MeasureError, assertion, release
 
@@ -228,8 +235,9 @@ def fine_thresholds(bench, code, guess, temp=None, name="fine", window=0.04):
     top = min(max(start + 2 * window, bottom + 0.2), 1.8)
     end = t_bottom + ramp(bottom, top, SLOW)
     points.append((end, top))
-    data = bench.simulate(f"{name}_{code}", supply(points) + monitor(code),
-                          f"tran 0.5u {end:.9g}", SAVED, temp)
+    device = (dut or monitor)(code)
+    data = bench.simulate(f"{name}_{code}", supply(points) + device,
+                          f"tran 0.5u {end:.9g}", SAVED, temp, control)
     time, vdd, rst = data["time"], data["v(VDD)"], data["v(RST_N)"]
     released, _ = release(time, vdd, rst)
     if released > 38e-6:
