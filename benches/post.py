@@ -40,23 +40,21 @@ BIAS_RESISTOR = 294e3
 
 
 def startup(folder):
-    vectors = ["v(VDDF)", "v(xfast.vref)", "v(xfast.xref.rs)",
-               "v(VDDS)", "v(xslow.vref)", "v(xslow.xref.rs)"]
-    data = read_wrdata(folder / "startup.dat", vectors)
-    time = data["time"]
     worst = None
-    for ramp, ramp_end in (("fast", 100e-6), ("slow", 10e-3)):
-        vdd = data[vectors[0 if ramp == "fast" else 3]]
-        vref = data[f"v(x{ramp}.vref)"]
+    for ramp, ramp_end, vdd_name in (("fast", 100e-6, "v(VDDF)"), ("slow", 10e-3, "v(VDDS)")):
+        vectors = [vdd_name, f"v(x{ramp}.vref)", f"v(x{ramp}.xref.rs)"]
+        data = read_wrdata(folder / f"startup_{ramp}.dat", vectors)
+        time, vdd, vref = data["time"], data[vdd_name], data[f"v(x{ramp}.vref)"]
         loop_current = data[f"v(x{ramp}.xref.rs)"] / BIAS_RESISTOR
         settled = vref[-1]
         if not VREF_WINDOW[0] <= settled <= VREF_WINDOW[1]:
             raise measure.MeasureError(f"settled vref {settled:.4f} V outside its window on the {ramp} ramp")
         if not LOOP_CURRENT_WINDOW[0] <= loop_current[-1] <= LOOP_CURRENT_WINDOW[1]:
             raise measure.MeasureError(f"loop current {loop_current[-1]:.3g} A outside its window on the {ramp} ramp")
-        within = measure.settles_above(time, vref, settled, 0.02, vdd)
         if time[-1] - ramp_end < 100e-6:
             raise measure.MeasureError("hold after the ramp too short")
+        within = measure.settles_above(time, vref, settled, 0.02, vdd)
+        note(f"{ramp} ramp: vref within 2 % of {settled:.4f} V from VDD = {within:.4f} V")
         worst = within if worst is None else max(worst, within)
     emit("vref_ok_vdd_v", worst)
 

@@ -3,7 +3,7 @@ monrail startup: reference on 0 to 1.8 V ramps of 100 us and 10 ms
 .include $ROOT/spice/monrail.spice
 
 * two monitors, each on its own supply ramp through 1 ohm
-Vfast vfast_source 0 PWL(0 0 100u 1.8 10.2m 1.8)
+Vfast vfast_source 0 PWL(0 0 100u 1.8 300u 1.8)
 Rfast vfast_source VDDF 1
 Vslow vslow_source 0 PWL(0 0 10m 1.8 10.2m 1.8)
 Rslow vslow_source VDDS 1
@@ -31,7 +31,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDF) v(xfast.vref) v(xfast.xref.rs) v(VDDS) v(xslow.vref) v(xslow.xref.rs)
+
+* the 100 us ramp in steps of 50 ns: the loop starts and vref settles within a
+* few us, and steps of 1 us placed that 20 to 60 mV of VDD late
+tran 50n 300u
+wrdata startup_fast.dat v(VDDF) v(xfast.vref) v(xfast.xref.rs)
+
 tran 1u 10.2m
-wrdata startup.dat v(VDDF) v(xfast.vref) v(xfast.xref.rs) v(VDDS) v(xslow.vref) v(xslow.xref.rs)
+wrdata startup_slow.dat v(VDDS) v(xslow.vref) v(xslow.xref.rs)
 .endc
 .end

@@ -196,6 +196,13 @@ C {lab_pin.sym} 2720 -350 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 2720 -380 0 1 {name=l120 lab=VSS}
 T {switch; opens MPC1 during the kick, because pcas
 floats near VDD while the loop is off} 2740 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -380 0 0 {name=MS9 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -410 0 1 {name=l424 lab=vref}
+C {lab_pin.sym} 3080 -380 0 0 {name=l425 lab=st}
+C {lab_pin.sym} 3120 -350 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 3120 -380 0 1 {name=l427 lab=VSS}
+T {switch; drains vref during the kick, because the
+pair's gate capacitance lifts it with VDD while the loop is off} 3140 -430 0 0 0.2 0.2 {}
 T {threshold-difference pair, MN1 is its standard-VT
 side} 0 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 600 0 0 {name=MN4a W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

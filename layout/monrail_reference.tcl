@@ -12,7 +12,7 @@
 #              cascode bias MNB1 MNB2, ready mirror DN3 MN7a..d MN6 MN7e..h DN4
 #   channel    tracks of the loop row
 #   loop row   MN2a..h (8 fingers), MS3a..c, stack MN9a..d in series order, MN10,
-#              MNB3, switch MN8, MS5 MS8;
+#              MNB3, switch MN8, MS5 MS8 MS9;
 #              bias resistor RB1..RB4 as one snake at the end of the row
 #
 # Matching:
@@ -132,11 +132,12 @@ device MNB3  nfet_01v8      {w 1 l 2 nf 1 topc 1 botc 0 viagb 100} 13407 -9730
 device MN8   nfet_01v8      {w 8 l 2 nf 4 topc 1 botc 0 viagb 100} 15040 -9030
 device MS5   nfet_01v8      {w 0.42 l 1 nf 1 topc 1 botc 0 viagb 100} 16573 -9788
 device MS8   nfet_01v8      {w 0.42 l 1 nf 1 topc 1 botc 0 viagb 100} 17319 -9788
+device MS9   nfet_01v8      {w 0.42 l 1 nf 1 topc 1 botc 0 viagb 100} 18065 -9788
 
 # bias resistor, one snake of 32 segments
-device RB    res_high_po_0p35 {l 10 nx 32 snake 1 viagb 100} 20883 -8843
-head 18310 -9626
-head 23456 -9626
+device RB    res_high_po_0p35 {l 10 nx 32 snake 1 viagb 100} 21629 -8843
+head 19056 -9626
+head 24202 -9626
 
 # VDD
 wire metal1 14996 -582 15495 -536
@@ -192,16 +193,17 @@ drain_riser 15040 -9061 -7804
 drain_riser 15956 -9061 -7804
 drain_riser 16444 -9819 -7804
 drain_riser 17190 -9819 -7804
-wire metal1 23426 -9979 23486 -9503
+drain_riser 17936 -9819 -7804
+wire metal1 24172 -9979 24232 -9503
 wire metal3 320 -4782 24530 -4722
-wire metal3 320 -7834 17230 -7774
+wire metal3 320 -7834 17976 -7774
 wire metal2 330 -9996 390 -4712
 via2 360 -4752
 via2 360 -7804
 via1 360 -6104
 via1 360 -9956
 wire metal1 320 -6127 24604 -6081
-wire metal1 320 -9979 23599 -9933
+wire metal1 320 -9979 24345 -9933
 
 # vref
 wire metal1 20490 -1252 24047 -1206
@@ -215,9 +217,12 @@ drain_riser 10478 -5739 -4492
 drain_riser 12570 -5609 -4492
 wire metal3 800 -2822 20560 -2762
 wire metal3 800 -4522 12610 -4462
-wire metal2 810 -4532 870 -2752
+drain_riser 18194 -9819 -6374
+wire metal3 800 -6404 18234 -6344
+wire metal2 810 -6414 870 -2752
 via2 840 -2792
 via2 840 -4492
+via2 840 -6374
 
 # pbias
 wire metal1 13890 -266 14589 -220
@@ -413,10 +418,10 @@ drain_riser 3550 -9461 -7544
 drain_riser 4466 -9461 -7544
 drain_riser 5382 -9461 -7544
 drain_riser 6298 -9461 -7544
-wire metal1 18280 -9743 18340 -7544
-via1 18310 -7544
-via2 18310 -7544
-wire metal3 2594 -7574 18350 -7514
+wire metal1 19026 -9743 19086 -7544
+via1 19056 -7544
+via2 19056 -7544
+wire metal3 2594 -7574 19096 -7514
 
 # rt
 drain_riser 16434 -295 -2142
@@ -427,13 +432,15 @@ wire metal3 16394 -2172 24120 -2112
 # st
 wire metal1 16170 -9745 16669 -9699
 wire metal1 16916 -9745 17415 -9699
+wire metal1 17662 -9745 18161 -9699
 drain_riser 11210 -137 -2272
 drain_riser 7244 -9461 -7674
 drain_riser 8160 -9461 -7674
 gate_riser 16200 -9722 -7674
 gate_riser 16946 -9722 -7674
+gate_riser 17692 -9722 -7674
 wire metal3 1920 -2302 11250 -2242
-wire metal3 1920 -7704 16986 -7644
+wire metal3 1920 -7704 17732 -7644
 wire metal2 1930 -7714 1990 -2232
 via2 1960 -2272
 via2 1960 -7674

@@ -286,3 +286,20 @@ and rn, and 60 fF from nb to VSS; which of its capacitances sets these
 delays was not isolated (removing the 23 fF from vref to VDD, or those on
 nb, moved the step at ss_cold by less than 0.06 µs on the first extracted
 reference). Not fixed; both rows stay open.
+
+## vref lifted with VDD before the loop starts
+
+Until the loop starts, nothing pulls vref down, and the gate capacitance of
+the comparator's pair to its n-well carries vref up to about 0.9 VDD. On the
+100 µs ramp at ss −40 °C the extracted loop starts near 1.25 V, and the
+follower sink then needs about 5 µs to bring vref from 1.05 V to 0.14 V, so
+the startup row read 1.354 V. MS9, a switch like MS5 and MS8 on the
+start-up node, now drains vref during the kick. The startup bench also read
+the fast ramp too coarsely: at steps of 1 µs it placed the settling 20 to
+60 mV of VDD late, and the figure moved with the step (1.283, 1.292, 1.317
+and 1.286 V at 0.05, 0.2, 0.5 and 1 µs on the same netlist). The bench now
+runs the 100 µs ramp alone at 50 ns steps. With both changes the startup row
+reads 1.24, 1.283 and 0.69 V at tt, ss_cold and ff_hot on the extracted
+reference (`signoff sim signoff/models.toml startup --samples 0`,
+2026-12-25); at 0.1 µs steps without MS9 the same ramp at ss_cold read
+1.339 V.
