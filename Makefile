@@ -20,7 +20,7 @@ PLAIN_BENCHES := divider cycle current startup
 COMMAND_BENCHES := trim step noise powerup dip
 DESIGN_TABLE := sizing/design.toml
 
-.PHONY: size params typ corners mc trim tau crossings layout pex model datasheet test check
+.PHONY: size params typ corners mc trim tau crossings layout pictures pex model datasheet test check
 
 params: build/sizing/params.json
 
@@ -72,7 +72,7 @@ tau: netlist
 
 # the drawn core: one Magic script a cell, each run in a folder of its own
 # because generated device cells of different scripts may share names
-DRAWN := monrail_reference monrail_comparator monrail_divider
+DRAWN := monrail_reference monrail_comparator monrail_divider monrail_deglitch monrail_output
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 ANALOG := signoff/analog.toml
 
@@ -84,6 +84,19 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# pictures of the drawn cells in layout/, made with KLayout's Python module from the
+# GDS; PICTURES narrows the list
+PICTURES ?= $(DRAWN)
+PICTURE_SIZE_monrail_reference := 1340 580
+PICTURE_SIZE_monrail_comparator := 1400 700
+PICTURE_SIZE_monrail_divider := 900 1000
+PICTURE_SIZE_monrail_deglitch := 600 1300
+PICTURE_SIZE_monrail_output := 1200 900
+
+pictures: $(PICTURES:%=build/layout/%.gds)
+	@test -n "$(PYTHON_EXE)" || { echo "make pictures: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(foreach cell,$(PICTURES),$(PYTHON_EXE) layout/picture.py build/layout/$(cell).gds layout/$(cell).png $(PICTURE_SIZE_$(cell)) &&) true
 
 # LVS and capacitance extraction of the drawn cells into build/extracted
 pex: netlist layout
