@@ -91,6 +91,28 @@ day and circuit) pass DRC, LVS and every row:
 | divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.780 |
 | divider_span, divider alone | ≥ 12 % | 12.05 | 12.05 | 12.05 |
 
+The deglitch and output cells were drawn afterwards. In `signoff run
+signoff/analog.toml` with all five cells extracted, run on 2026-12-25 on the
+circuit of the commit that added those two layouts, every cell passes DRC and
+LVS and every row holds, the five rows above with the same figures, and:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| filter_tau, deglitch alone | 0.19 to 0.47 µs | 0.353 | 0.448 | 0.270 |
+| schmitt_fall, output alone, fraction of VDD | 0.36 to 0.45 | 0.387 | 0.390 | 0.376 |
+| schmitt_rise, output alone, fraction of VDD | 0.50 to 0.70 | 0.587 | 0.617 | 0.550 |
+
+On the schematic the time constant is 0.337, 0.429 and 0.256 µs. Most of
+the 5 % that extraction adds is 22 fF that Magic finds between the plates
+of CF beside the capacitor's own model (a lone cap_mim_m3_1 shows the same),
+so the extracted figure errs on the slow side. The filter is slower than the
+250 ns of the plan, because RF measures 649 kΩ in the tt model (see
+`doc/failures.md`). The limits of these three rows keep the step row at
+ss_cold, which asserts after 1.963 µs with both cells extracted (1.923 µs
+with them on their schematics, `signoff sim` of the step bench). The
+whole-monitor rows of `signoff/models.toml` still simulate the deglitch and
+output cells on their schematics.
+
 The planted layout fault (vref routed beside cs_out, 9 fF) brings the
 input hysteresis to 1.12 to 1.48 mV and is caught. The open rows and the
 parts not built yet are listed in `signoff/pending`, which CI prints. With
@@ -146,7 +168,8 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
 | `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18 (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
-| `make layout` | draws the reference, comparator and divider with their Magic scripts and runs DRC |
+| `make layout` | draws the five cells with their Magic scripts and runs DRC |
+| `make pictures` | redraws `layout/*.png` from the GDS with KLayout's Python module (`PYTHON_EXE`); `PICTURES` narrows the list |
 | `make pex` | LVS and capacitance extraction of the drawn cells into build/extracted |
 | `make check` | what CI runs: netlists, layout, unit tests, `signoff run` on both configurations, the pending list |
 | `make model`, `make datasheet` | not built yet; they fail and say so |
@@ -154,8 +177,8 @@ make typ          # the whole monitor on transistors at the typical corner
 `signoff/models.toml` judges the specification's rows on the whole monitor,
 with the reference, comparator and divider extracted from their layouts and
 the deglitch and output cells on their schematics. `signoff/analog.toml`
-judges the drawn cells alone: DRC, LVS, extraction, one row each on a bench
-of that cell, and the planted layout fault.
+judges the drawn cells alone: DRC, LVS, extraction, rows on a bench
+of each cell alone, and the planted layout fault.
 
 ## Design notes
 
@@ -173,10 +196,13 @@ opening with its floorplan and matching; `layout/*.png` are pictures of them.
 The divider interleaves the five trim segments in a mirror-symmetric column
 order with dummy columns, the comparator's pair is ABBA and its loads a
 cross-quad, and the reference places the threshold-difference pair and the
-ready mirror about their centres. The cells measure 122 × 50 µm (reference),
-125 × 46 µm (comparator) and 153 × 167 µm (divider), so the core is larger
-than the 200 µm by 200 µm that the plan budgeted once the divider's 31 trim
-units grew to W = 5.73 µm.
+ready mirror about their centres. The deglitch cell keeps filt and ready_n
+at the foot of RF between the capacitor and the pull-up array, away from the
+one VDD wire, and the output cell keeps filt on a short metal1 net at its
+left edge. The cells measure 122 × 50 µm (reference), 125 × 46 µm
+(comparator), 153 × 167 µm (divider), 34 × 81 µm (deglitch) and
+14 × 10 µm (output), so the core is larger than the 200 µm by 200 µm that
+the plan budgeted once the divider's 31 trim units grew to W = 5.73 µm.
 
 Every analog transistor is sized by the inversion coefficient. `sizing/`
 extracts the slope factor and the square specific current of nfet_01v8,

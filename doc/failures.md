@@ -286,3 +286,18 @@ and rn, and 60 fF from nb to VSS; which of its capacitances sets these
 delays was not isolated (removing the 23 fF from vref to VDD, or those on
 nb, moved the step at ss_cold by less than 0.06 µs on the first extracted
 reference). Not fixed; both rows stay open.
+
+## The filter's time constant is 0.34 µs, not 250 ns
+
+The deglitch's block bench, which times filt to 1/e of its swing after
+cs_out falls, gives 0.337, 0.429 and 0.256 µs at tt, ss_cold and ff_hot on
+the schematic, and 0.353, 0.448 and 0.270 µs with the cell extracted. RF
+(res_xhigh_po W 0.35, L 88) measures 649 kΩ in the tt model at 27 °C (DC
+operating point), not the 503 kΩ of 2 kΩ per square that its sizing
+assumed, and with CF and the Schmitt inputs filt carries about 0.52 pF. At
+ss_cold the model already exceeds the 380 ns that the plan allows in
+silicon, before the 17 % rise of res_xhigh_po at −40 °C that the model
+leaves out. The step row still holds at ss_cold, at 1.963 µs with both cells
+extracted; with that rise, taking the discharge of filt to the Schmitt trip
+as RC, it would need about 2.05 µs (an estimate, not a run). Not fixed: the
+drawn cell keeps the schematic's sizes.
