@@ -303,3 +303,18 @@ reads 1.24, 1.283 and 0.69 V at tt, ss_cold and ff_hot on the extracted
 reference (`signoff sim signoff/models.toml startup --samples 0`,
 2026-12-25); at 0.1 µs steps without MS9 the same ramp at ss_cold read
 1.339 V.
+
+## The filter's time constant is 0.34 µs, not 250 ns
+
+The deglitch's block bench, which times filt to 1/e of its swing after
+cs_out falls, gives 0.337, 0.429 and 0.256 µs at tt, ss_cold and ff_hot on
+the schematic, and 0.353, 0.448 and 0.270 µs with the cell extracted. RF
+(res_xhigh_po W 0.35, L 88) measures 649 kΩ in the tt model at 27 °C (DC
+operating point), not the 503 kΩ of 2 kΩ per square that its sizing
+assumed, and with CF and the Schmitt inputs filt carries about 0.52 pF. At
+ss_cold the model already exceeds the 380 ns that the plan allows in
+silicon, before the 17 % rise of res_xhigh_po at −40 °C that the model
+leaves out. The step row still holds at ss_cold, at 1.963 µs with both cells
+extracted; with that rise, taking the discharge of filt to the Schmitt trip
+as RC, it would need about 2.05 µs (an estimate, not a run). Not fixed: the
+drawn cell keeps the schematic's sizes.
