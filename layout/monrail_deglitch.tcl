@@ -4,7 +4,7 @@
 #   x 0.5-17.9    CF, cap_mim_m3_1 15.5 x 15.5, mirrored so that its bottom-plate contact
 #   y 0.3-17      is on the left; the top plate (filt) leaves on metal4 at its right edge
 #   x 19.5-21.9   MC at the foot, RF above it as a snake of two segments with both
-#   y 0.6-51.6    heads at its foot: filt on the left, cs_out on the right
+#   y 0.6-42.6    heads at its foot: filt on the left, cs_out on the right
 #   x 22.4-33.2   RPU1..RPU12, one array of twelve L 75 columns in one guard ring,
 #   y 0.6-81.0    joined as a serpentine; RPU12 (ready_n) is the leftmost column and
 #                 RPU1 (VDD) the rightmost, both ends at the foot
@@ -18,8 +18,8 @@
 #
 # the pull-up stays twelve separate devices: a snake of one L 900 body would extract as
 # one resistor, which ngspice can settle at a false operating point of hundreds of volts.
-# RF's segments are drawn L 43.245, so that Magic extracts the snake, bend included, at
-# L 88.0.
+# RF's segments are drawn L 34.245, so that Magic extracts the snake, bend included, at
+# L 70.0.
 #
 # every device carries the generator's guard ring as its body tap, on VSS; RF's ring
 # reaches VSS through the array's ring, the others through the rail.
@@ -68,12 +68,13 @@ set clamp_x 20.7
 set clamp_y [expr {$rail + 1.285}]
 place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 m 1 guard 1] $clamp_x $clamp_y XMC
 
-set filter_y [expr {$rail + 3.1 + 23.905}]
-place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 43.245 m 1 nx 2 snake 1 guard 1] $clamp_x $filter_y XRF
+set rf_segment 34.245
+set filter_y [expr {$rail + 3.1 + $rf_segment / 2 + 2.2825}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l $rf_segment m 1 nx 2 snake 1 guard 1] $clamp_x $filter_y XRF
 set filter_left [expr {$clamp_x - 0.415}]
 set filter_right [expr {$clamp_x + 0.415}]
-set head_bottom [expr {$filter_y - 23.34}]
-set head_top [expr {$filter_y - 21.18}]
+set head_bottom [expr {$filter_y - $rf_segment / 2 - 1.7175}]
+set head_top [expr {$filter_y - $rf_segment / 2 + 0.4425}]
 head $filter_left $head_bottom $head_top
 head $filter_right $head_bottom $head_top
 
@@ -103,7 +104,7 @@ ring_contacts [expr {$array_x - 5.3}] [expr {$array_x + 5.3}] $rail
 mcon $clamp_x $rail
 rect metal1 [expr {$clamp_x + 0.28}] [expr {$clamp_y - 0.15}] [expr {$clamp_x + 1.11}] [expr {$clamp_y + 0.15}]
 mcon [expr {$clamp_x + 0.965}] $clamp_y
-set link_y [expr {$filter_y - 23.905 + 1.0}]
+set link_y [expr {$filter_y - $rf_segment / 2 - 2.2825 + 1.0}]
 hwire metal1 $link_y [expr {$clamp_x + 1.155}] [expr {$array_x - 5.305}] 0.145
 mcon [expr {$clamp_x + 1.155}] $link_y
 mcon [expr {$array_x - 5.305}] $link_y
@@ -130,7 +131,7 @@ rect metal1 [expr {$clamp_x - 0.23}] [expr {$gate_y - 0.115}] [expr {[column 0] 
 rect metal1 [expr {[column 0] - 0.125}] [expr {$gate_y - 0.115}] [expr {[column 0] + 0.125}] [expr {$foot_bottom + 0.3}]
 
 # cs_out
-set cs_top [expr {$filter_y + 24.3}]
+set cs_top [expr {$filter_y + $rf_segment / 2 + 2.6775}]
 via1 $filter_right [expr {$head_top - 0.5}]
 vwire metal2 $filter_right [expr {$head_top - 0.5}] $cs_top
 

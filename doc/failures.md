@@ -304,7 +304,7 @@ reference (`signoff sim signoff/models.toml startup --samples 0`,
 2026-12-25); at 0.1 µs steps without MS9 the same ramp at ss_cold read
 1.339 V.
 
-## The filter's time constant is 0.34 µs, not 250 ns
+## The filter's time constant was 0.34 µs, not 250 ns
 
 The deglitch's block bench, which times filt to 1/e of its swing after
 cs_out falls, gives 0.337, 0.429 and 0.256 µs at tt, ss_cold and ff_hot on
@@ -314,7 +314,9 @@ operating point), not the 503 kΩ of 2 kΩ per square that its sizing
 assumed, and with CF and the Schmitt inputs filt carries about 0.52 pF. At
 ss_cold the model already exceeds the 380 ns that the plan allows in
 silicon, before the 17 % rise of res_xhigh_po at −40 °C that the model
-leaves out. The step row still holds at ss_cold, at 1.963 µs with both cells
+leaves out. The step row still held at ss_cold, at 1.963 µs with both cells
 extracted; with that rise, taking the discharge of filt to the Schmitt trip
-as RC, it would need about 2.05 µs (an estimate, not a run). Not fixed: the
-drawn cell keeps the schematic's sizes.
+as RC, it would have needed about 2.05 µs (an estimate, not a run). RF is now
+L = 70 µm (segments of L 34.245 in the layout, extracted at L 70.0), and the
+deglitch bench gives 0.215 to 0.356 µs over the corners with the cell
+extracted (`signoff run signoff/analog.toml`, 2026-12-25).
