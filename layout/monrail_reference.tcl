@@ -27,6 +27,10 @@
 #   with dummies DN3 and DN4.
 #   Dummies have gate, source and drain on their own rail.
 #
+# ready_n runs in the pair channel on the slot beside VSS, and VDD on the slot
+# between rd and rn: beside rd and rn, 15 fF to each held ready_n back through
+# the ready mirror and slowed the dips to 0.7 V at ss -40 C from 2.4 to 7.2 us.
+#
 # Every device comes from the kit's generator with its guard ring, which is
 # also its body tap. Units are the internal grid of 5 nm.
 
@@ -154,12 +158,12 @@ drain_riser 17988 -295 -2922
 drain_riser 18894 -295 -2922
 drain_riser 19152 -295 -2922
 gate_riser 18650 -559 -2922
-drain_riser 13187 -5209 -4622
+drain_riser 13187 -5209 -4232
 wire metal3 160 -2952 19192 -2892
-wire metal3 160 -4652 13227 -4592
-wire metal2 170 -4662 230 40
+wire metal3 160 -4262 13227 -4202
+wire metal2 170 -4272 230 40
 via2 200 -2922
-via2 200 -4622
+via2 200 -4232
 via1 200 0
 wire metal1 160 -23 24194 23
 
@@ -246,15 +250,15 @@ via2 520 -6764
 
 # ready_n
 wire metal1 12158 -9629 12657 -9583
-drain_riser 18904 -5909 -4232
-drain_riser 19820 -5909 -4232
-drain_riser 22170 -5909 -4232
-drain_riser 23086 -5909 -4232
+drain_riser 18904 -5909 -4622
+drain_riser 19820 -5909 -4622
+drain_riser 22170 -5909 -4622
+drain_riser 23086 -5909 -4622
 gate_riser 12188 -9606 -7154
-wire metal3 640 -4262 23126 -4202
+wire metal3 640 -4652 23126 -4592
 wire metal3 640 -7184 12228 -7124
-wire metal2 650 -7194 710 -4192
-via2 680 -4232
+wire metal2 650 -7194 710 -4582
+via2 680 -4622
 via2 680 -7154
 
 # n2

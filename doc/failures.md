@@ -285,7 +285,9 @@ The extracted reference adds about 15 fF between `ready_n` and each of rd
 and rn, and 60 fF from nb to VSS; which of its capacitances sets these
 delays was not isolated (removing the 23 fF from vref to VDD, or those on
 nb, moved the step at ss_cold by less than 0.06 µs on the first extracted
-reference). Not fixed; both rows stay open.
+reference). Not fixed then; the startup row was met later (see "vref lifted
+with VDD before the loop starts") and the dips were sped up (see "ready_n
+beside rd and rn in the reference layout").
 
 ## vref lifted with VDD before the loop starts
 
@@ -320,3 +322,21 @@ as RC, it would have needed about 2.05 µs (an estimate, not a run). RF is now
 L = 70 µm (segments of L 34.245 in the layout, extracted at L 70.0), and the
 deglitch bench gives 0.215 to 0.356 µs over the corners with the cell
 extracted (`signoff run signoff/analog.toml`, 2026-12-25).
+
+## ready_n beside rd and rn in the reference layout
+
+In the pair channel of the reference, ready_n ran on the metal3 track
+between rd (the gate of the ready mirror) and rn (its sources) for about
+110 µm, with 15 fF to each. While the pull-up of 6.6 MΩ lifts ready_n,
+that coupling moves the mirror's gate with it, so ready_n stalled near
+0.45 V in a dip to 0.7 V at ss −40 °C, the clamp stayed weak, and the dip
+asserted only after the comparator, 7.24 µs after the fall began. Removing
+the two capacitors from the extracted netlist gave 2.40 µs in a debug run;
+a clamp four times wider without that change gave 6.56 µs. ready_n now
+runs on the slot beside VSS and VDD on the slot between rd and rn, leaving
+4.8 and 6.7 fF. The dip row then reads 3.06 µs at ss_cold (1.84 µs for the
+10 ns fall) and 2.10 µs at tt, on the sag held at 1.4 V after a 1 µs fall
+(`signoff sim signoff/models.toml dip step --samples 0`, every cell
+extracted, 2026-12-25). The held sags at ss_cold, 2.30 to 2.75 µs from the
+start of the fall, now set the row; they wait for the comparator at a low
+supply. The row stays open.
