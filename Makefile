@@ -4,6 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := monrail_reference monrail_divider monrail_comparator monrail_deglitch monrail_output
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+# cores for the sign-off runs of corners, sweeps and datasheet, e.g. make sweeps JOBS="-j 2"
+JOBS ?=
 
 .PHONY: netlist
 netlist: $(NETLISTS)
@@ -20,7 +22,7 @@ PLAIN_BENCHES := divider cycle current startup
 COMMAND_BENCHES := trim step noise powerup dip
 DESIGN_TABLE := sizing/design.toml
 
-.PHONY: size params typ corners mc trim tau crossings layout pex model datasheet test check
+.PHONY: size params typ corners mc trim tau crossings sweeps layout pex model datasheet test check
 
 params: build/sizing/params.json
 
@@ -35,8 +37,8 @@ size: params netlist
 typ: netlist
 	signoff sim $(CONFIG) $(PLAIN_BENCHES) $(COMMAND_BENCHES) --corner tt --samples 0 --out build/signoff/typ
 
-corners: netlist
-	signoff run $(CONFIG)
+corners: netlist layout
+	signoff run $(CONFIG) --out build/signoff/models $(JOBS)
 
 # the trim bench over 100 fixed seeds at the typical corner, at each temperature
 # of its rows (-40, 27 and 85 C), on the drawn core; outside CI, recorded in
@@ -95,7 +97,26 @@ pex: netlist layout
 crossings: netlist layout
 	signoff run benches/crossings.toml --out build/signoff/crossings
 
-model datasheet:
+# curves of the datasheet on the nominal die: thresholds and hysteresis against
+# temperature, current against VDD, assertion time against step depth (outside CI)
+SWEEPS := benches/sweeps.toml
+SWEEP_BENCHES := trim step supply
+
+sweeps: netlist layout
+	signoff sim $(SWEEPS) $(SWEEP_BENCHES) --out build/signoff/sweeps $(JOBS)
+	$(PYTHON) doc/datasheet.py --gaps build/signoff/sweeps
+
+# doc/datasheet.md and its plots from the records in build/signoff; a record that
+# is missing is made first, except that of make mc, which the datasheet states as
+# not run. A sweep point without a figure is stated in the datasheet.
+datasheet: netlist layout
+	@test -f build/signoff/models/report.json || $(MAKE) corners
+	@test -f build/signoff/analog/report.json || signoff run $(ANALOG) --out build/signoff/analog $(JOBS)
+	@test -f build/signoff/sweeps/spec/values.csv || \
+	  signoff sim $(SWEEPS) $(SWEEP_BENCHES) --out build/signoff/sweeps $(JOBS)
+	$(PYTHON) doc/datasheet.py --records build/signoff --out doc
+
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist

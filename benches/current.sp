@@ -1,8 +1,8 @@
-monrail current: settled at 1.8 V, averaged over 50 us, load cell supplied outside the ammeter
+monrail current: settled at the corner's supply (1.8 V at tt), averaged over 50 us, load cell supplied outside the ammeter
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/monrail.spice
 
-Vsupply vsource 0 PWL(0 0 100u 1.8 200u 1.8)
+Vsupply vsource 0 PWL(0 0 100u {vdd} 200u {vdd})
 Rsupply vsource VDD 1
 Vmonitor VDD VDDM 0
 

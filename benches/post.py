@@ -33,6 +33,14 @@ def current(folder):
     emit("i_vdd_ua", measure.average(time, data["i(Vmonitor)"], 150e-6, 200e-6) * 1e6)
 
 
+def supply(folder):
+    """Current at any supply level, asserted or released, with the state of RST_N at the end."""
+    data = read_wrdata(folder / "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"])
+    time = data["time"]
+    emit("i_vdd_ua", measure.average(time, data["i(Vmonitor)"], 150e-6, 200e-6) * 1e6)
+    emit("released", float(data["v(RST_N)"][-1] > data["v(VDD)"][-1] / 2))
+
+
 # design windows of the settled reference
 VREF_WINDOW = (0.13, 0.25)
 LOOP_CURRENT_WINDOW = (100e-9, 400e-9)
@@ -61,7 +69,7 @@ def startup(folder):
     emit("vref_ok_vdd_v", worst)
 
 
-BENCHES = {"cycle": cycle, "current": current, "startup": startup}
+BENCHES = {"cycle": cycle, "current": current, "supply": supply, "startup": startup}
 
 
 def main():

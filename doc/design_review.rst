@@ -30,8 +30,7 @@ of the commit that added the layouts.
        valid from VDD = 0.9 V (S1 removed the cold-start register from the
        rule). Code 00000 is the centre of the range.
      - ``function_typ`` and ``function`` (cycle bench at code 00000, every
-       corner); the rule is stated in the README. The datasheet is not
-       built yet.
+       corner); the rule is stated in the README and in the datasheet.
    * - R2
      - serious
      - Below the reference's working voltage vref collapses and reads as
