@@ -178,3 +178,21 @@ def test_garbled_report_fails(tmp_path):
     (folder / "models" / "report.json").write_text(json.dumps({"name": "models"})[:-3])
     with pytest.raises(datasheet.RecordError, match="report.json"):
         datasheet.generate(ROOT, folder, tmp_path / "out")
+
+
+def test_pins_and_wires_of_the_top():
+    pins, instances = datasheet.read_top()
+    assert [line[0] for line in datasheet.pin_rows(pins)] == ["VDD", "VSS", "TRIM4..TRIM0", "RST_N"]
+    datasheet.check_wires(instances)
+    with pytest.raises(datasheet.RecordError, match="pin SUPPLY2"):
+        datasheet.pin_rows([*pins, "SUPPLY2"])
+    instances["monrail_deglitch"] = [net for net in instances["monrail_deglitch"] if net != "ready_n"]
+    with pytest.raises(datasheet.RecordError, match="ready_n"):
+        datasheet.check_wires(instances)
+
+
+def test_sweep_points_beyond_a_limit(config, values):
+    record = datasheet.Record("sweeps", CASES, "config.toml", "make sweeps", values=values)
+    text = datasheet.beyond(record, "hysteresis", config.row("hysteresis"), "hysteresis")
+    assert text == " Outside the hysteresis limit (20 to 50 mV): ss_cold (18 mV)."
+    assert "Every point lies within" in datasheet.beyond(record, "current", config.row("current"), "current")
