@@ -972,10 +972,7 @@ def histogram(sheet):
     record = sheet.runs["mc"]
     sheet.add("### Trimmed threshold over mismatch seeds", "")
     if not record.present:
-        sheet.missing.append("the histogram of the trimmed threshold: `make mc` has no record in "
-                             f"`{relative(record.folder, sheet.root)}`")
-        return sheet.add(f"Not run: `make mc` has left no record in `{relative(record.folder, sheet.root)}`, so the "
-                         "histogram is not drawn.", "")
+        return not_run(sheet, "the histogram of the trimmed threshold", record)
     values = [value for value in record.values if value.row == "vth_fall_trimmed"]
     if not values:
         raise RecordError(f"{record.folder}: the mc record holds no vth_fall_trimmed value")
