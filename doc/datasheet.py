@@ -1136,16 +1136,16 @@ def not_run_section(sheet):
     sheet.add("## Not run", "", *[f"- {line}" for line in lines], "")
 
 
-def generate(root, records, out, folders=None):
+def generate(root, records, out, folders=None, pending=None):
     root, records, out, folders = Path(root), Path(records), Path(out), folders or {}
     out.mkdir(parents=True, exist_ok=True)
     sheet = Sheet(root, records, out)
     sheet.models = load_config("signoff/models.toml", root)
     sheet.analog = load_config("signoff/analog.toml", root)
     sheet.sweeps = load_config("benches/sweeps.toml", root)
-    pending = root / "signoff" / "pending"
+    pending = Path(pending) if pending else root / "signoff" / "pending"
     if not pending.is_file():
-        raise RecordError("signoff/pending is missing")
+        raise RecordError(f"{pending} is missing")
     sheet.pending = read_pending(pending)
     for key, folder, config, target in RECORDS:
         sheet.runs[key] = load_record(key, Path(folders.get(key, records / folder)), config, target, root)
