@@ -340,3 +340,17 @@ runs on the slot beside VSS and VDD on the slot between rd and rn, leaving
 extracted, 2026-12-25). The held sags at ss_cold, 2.30 to 2.75 µs from the
 start of the fall, now set the row; they wait for the comparator at a low
 supply. The row stays open.
+
+## An overflow in the operating point at ff_hot
+
+With the deglitch cell extracted, the trim bench failed for the first
+mismatch seed at ff_hot: ngspice printed "2.3557e+190 out of range for ^"
+in the body of one pull-up segment during the gmin stepping of the
+operating point at t = 0, then finished the run. The body of res_xhigh_po
+has a voltage coefficient under a square root, and a wild Newton step puts
+hundreds of volts across a segment. The bench counts any error line of
+ngspice as a failed run, so the die gave no figure. The whole-monitor
+configurations now set `rshunt=1e12` (1 TΩ from every node to ground),
+with which the same deck runs clean; it moves the trimmed falling threshold
+at tt by 0.56 mV (1.5445 to 1.5451 V, `signoff sim signoff/models.toml trim
+--corner tt --samples 0`), about the size of the search's own step.
