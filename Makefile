@@ -19,7 +19,7 @@ build/netlist/%.spice: cells/%.sch
 
 CONFIG := signoff/models.toml
 PLAIN_BENCHES := divider cycle current startup
-COMMAND_BENCHES := trim step noise powerup dip
+COMMAND_BENCHES := trim step noise powerup dip model
 DESIGN_TABLE := sizing/design.toml
 
 .PHONY: size params typ corners mc trim tau crossings sweeps layout pictures pex model datasheet test check

@@ -7,10 +7,9 @@ reading of the plan and the specification added the cases S1 to S5, and the
 review of the revision after the first build added V1 to V5. The table keeps
 each case, its severity, the fix, and the test or run that covers it. "Not
 covered yet" means that no run of the project exercises the case. Figures
-marked "extracted" come from ``signoff run signoff/models.toml`` with the
-reference, comparator and divider extracted from their layouts and the
-deglitch and output cells on the schematic, run on 2026-12-25 on the circuit
-of the commit that added the layouts.
+marked "extracted" come from ``signoff run signoff/models.toml`` (``make
+corners``) with every cell extracted from its layout, run on 2026-12-26;
+the planted faults are those of ``signoff run`` on both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +42,12 @@ of the commit that added the layouts.
      - ``hold_fast``, ``hold_slow``, ``low_supply``; project rows
        ``dip_assert`` and ``dip_hold`` (dips to 0.7 V, every corner).
        ``dip_hold`` and ``low_supply`` are met; ``dip_assert`` is open
-       (extracted: 2.15 µs at tt, 7.07 µs at ss_cold, see V1).
+       (extracted: 2.10 µs at tt, 3.07 µs at ss_cold, see V1).
    * - R3
      - serious
      - Load mismatch moves the hysteresis by about ±14 mV across seeds.
      - Loads at a high inversion coefficient, drawn common-centroid.
-     - ``hysteresis`` (extracted: 26.6 to 41.2 mV, met); project row
+     - ``hysteresis`` (extracted: 27.7 to 42.0 mV, met); project row
        ``hysteresis_seeds``, open (see V4). The loads are drawn as a
        cross-quad.
    * - R4
@@ -58,14 +57,17 @@ of the commit that added the layouts.
        zero by the switch widths and the segment order.
      - ``trim_step``, ``trim_span`` (divider bench, every corner), met;
        project row ``trim_step_seeds`` (ten seeds at every corner), met on
-       the extracted divider: 0.779 to 0.799 % (see V5).
+       the extracted divider: 0.780 to 0.799 % (see V5). The planted fault
+       ``trim_bits_reversed`` (trim pins wired in reverse order) gives a
+       largest step of 18.7 % at every corner and is caught by
+       ``trim_step``.
    * - R5
      - serious
      - pfet_01v8 thresholds near −1.06 V cut off the tail at 1.40 V, slow
        and cold.
      - Short-L PMOS (0.2 to 0.25 µm) for every device that carries
        headroom; vref low.
-     - ``assert_time`` (extracted: 1.92 µs at ss_cold, met) and
+     - ``assert_time`` (extracted: 1.93 µs at ss_cold, met) and
        ``startup``; the crossing runs of ``make crossings`` (see V2 and the
        crossing record).
    * - R6
@@ -80,15 +82,20 @@ of the commit that added the layouts.
        a dead loop "within 2 %", a release on the first edge, a noise run
        without ripple).
      - Every bench prints a figure only when its precondition held.
-     - Bench definitions; measurement tests in ``tests/test_measure.py``.
-       The planted start-up fault is not built yet.
+     - Bench definitions; measurement tests in ``tests/test_measure.py``,
+       ``tests/test_model_params.py`` and ``tests/test_post_startup.py``.
+       The planted fault ``startup_kick_grounded`` (gate of the kick MS5 on
+       VSS) moves the startup figure from 1.24 to 1.73 V at tt and leaves
+       no settled vref at ss_cold; ``startup`` catches it.
    * - R8
      - minor
      - τ spans 160 to 380 ns in silicon.
      - Rows must hold over that range.
      - ``make tau``: step, noise and dip at every corner with the filter
        resistor scaled by 0.87 and 1.18, outside CI; the figures are in
-       ``doc/crossings.md``.
+       ``doc/crossings.md`` and were taken with RF at L = 88 µm, before it
+       was shortened to L = 70 µm (row ``filter_tau`` of the drawn deglitch
+       cell: 0.215 to 0.356 µs), and have not been run since.
    * - R9
      - minor
      - The trim reaches 1.54 V only from 1.375 to 1.750 V.
@@ -112,7 +119,9 @@ of the commit that added the layouts.
      - vref from one pair with a PTAT term. The term was sized for zero
        drift, which puts vref at 0.141 V (tt), below the plan's 0.15 V. The
        startup row's window for vref is 0.13 to 0.25 V.
-     - ``startup``.
+     - ``startup``; ``vref`` of the reference alone. The planted fault
+       ``follower_width_transposed`` (followers MN4a..h at W = 7.2 µm for
+       2.7 µm) puts vref at 0.171 to 0.189 V and is caught by ``vref``.
    * - S1
      - serious
      - A register cleared at a cold start holds 00000. A die with an
@@ -136,8 +145,8 @@ of the commit that added the layouts.
        4:1 pull-down, did not: held sags at 0.7 to 0.9 V left RST_N high
        (see the design failures).
      - Sags held at 0.9 to 1.4 V in the dip bench, every corner
-       (``dip_assert``): every sag now asserts, within 0.9 to 2.7 µs of the
-       start of the fall; the row is open (see R2).
+       (``dip_assert``): every sag asserts, within 1.7 to 2.8 µs of the
+       start of the fall (extracted); the row is open (see R2).
    * - S3
      - serious
      - A false early release on slow power-up also moves the 1 mV/µs
@@ -167,8 +176,8 @@ of the commit that added the layouts.
        too. An earlier always-on low-VT pull-up with the gate at VSS carried
        0.18 to 0.42 µA, as much as the replica, and was removed.
      - Sags held at 0.9 and 1.0 V and dips to 0.7 V in the dip bench
-       (``dip_assert``): all assert, the slowest after 5.15 µs (10 ns dip
-       to 0.7 V, ss_cold), so the row is open.
+       (``dip_assert``): all assert, the slowest after 3.07 µs (dip to
+       0.7 V with a 1 µs fall, ss_cold, extracted), so the row is open.
    * - V1
      - serious
      - A pull-up of ``ready_n`` with its gate on a rail spans 700× in
@@ -178,11 +187,12 @@ of the commit that added the layouts.
        in the deglitch cell. The ready detector takes a quarter loop unit
        (half with ``ready_n`` high) from the replica current and mirrors the
        rest 8:1, so its trip no longer depends on the resistor.
-     - ``low_supply`` (extracted: RST_N at most 0.085 of VDD from 0.4 to
+     - ``low_supply`` (extracted: RST_N at most 0.127 of VDD from 0.4 to
        0.9 V, met); ``dip_assert`` with the pull-up at R × 1.17 at ss_cold
        (schematic reference: 1.09 µs for the 10 ns dip to 0.7 V). On the
-       extracted reference the dip to 0.7 V takes 4.9 µs at ss_cold, so
-       ``dip_assert`` is open.
+       extracted core the 10 ns dip to 0.7 V takes 1.84 µs at ss_cold once
+       ready_n was moved away from the ready mirror's nets in the layout,
+       and the 1 µs dip 3.07 µs, so ``dip_assert`` is open.
    * - V2
      - serious
      - pfet_01v8_lvt at L = 0.35 µm conducts 0.3 to 0.6 µA with its gate at
@@ -190,8 +200,8 @@ of the commit that added the layouts.
      - Every low-VT PMOS that sets a current has L ≥ 1 µm; switches and
        start-up pull-ups stay standard-VT. The tail's copy ratio at ff_hot
        is 1.28 (written beside the tail).
-     - ``hysteresis`` at ff_hot (extracted: 26.6 mV, met);
-       ``assert_time`` at ss_cold (1.92 µs, met).
+     - ``hysteresis`` at ff_hot (extracted: 27.7 mV, met);
+       ``assert_time`` at ss_cold (1.93 µs, met).
    * - V3
      - serious
      - The follower's drain on VDD alone moves vref by more than 2 % from
@@ -201,9 +211,9 @@ of the commit that added the layouts.
        sensitivity of vref from 1.30 to 1.98 V: 0.16 to 0.20 mV/V with
        ideal mirrors and 0.31 to 0.35 mV/V with the real ones (extracted
        reference alone, row ``vref_line``).
-     - ``startup``: 0.75 to 1.27 V at tt and ff_hot (extracted), met;
-       1.354 V at ss_cold, 4 mV over the limit, where the loop starts late
-       on the 100 µs ramp (1.18 V on the schematic). Open.
+     - ``startup`` (extracted): 1.24, 1.28 and 0.69 V at tt, ss_cold and
+       ff_hot, met, after MS9 drains vref during the start-up kick and the
+       bench resolves the 100 µs ramp at 50 ns steps (design failures).
    * - V4
      - serious
      - The spread of the hysteresis goes as σ(ΔI/I) / (β − 1); at 0.14 a
@@ -224,5 +234,5 @@ of the commit that added the layouts.
        L = 16 µm. The segments are interleaved in a mirror-symmetric column
        order with dummies at both ends.
      - ``trim_step_seeds`` (extracted divider: 30 of 30 seeds at most
-       0.799 %), ``trim_span`` (12.05 %), ``divider_step`` and
+       0.799 %), ``trim_span`` (12.06 %), ``divider_step`` and
        ``divider_span`` on the extracted divider alone.

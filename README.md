@@ -46,78 +46,62 @@ of VDD.
 
 ## Results
 
-Two sets of figures are given. "Extracted" is `signoff run
-signoff/models.toml` as CI runs it, with the reference, comparator and
-divider extracted from their layouts (capacitance only) and the deglitch and
-output cells on their schematics; "schematic" is `signoff sim
-signoff/models.toml` on every bench with `--schematic --samples 0`, the
-nominal die with every cell on its schematic. Both were run on 2026-12-25
-on the circuit of the commit that added the layouts. Corners: tt (1.8 V,
-27 °C), ss_cold (1.65 V, −40 °C, high R and C), ff_hot (1.98 V, 85 °C, low R
-and C). Rows with mismatch give the range over their seeds; the others are
-the nominal die. The limits of the locked rows are the specification's; rows
-marked "project" are the design review's own.
+The figures below come from `signoff run signoff/models.toml` (`make
+corners`, out folder build/signoff/models) and `signoff run
+signoff/analog.toml` (out folder build/signoff/analog), both run on
+2026-12-26 with every cell extracted from its layout (capacitance only).
+Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C, high R and C), ff_hot
+(1.98 V, 85 °C, low R and C). Rows with mismatch give the range over their
+seeds; the others are the nominal die. The limits of the locked rows are the
+specification's; rows marked "project" are the design review's own. The
+datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and
+maximum, and the curves.
 
-| row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | status |
-|---|---|---|---|---|
-| vth_fall_trimmed: falling threshold at the 27 °C code, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.535 / 1.550 / 1.548 (nominal, 27 °C) | 1.530 to 1.559 over all 90 runs | met |
-| hysteresis, trimmed code | 20 to 50 mV | 36.6 / 34.7 / 22.8 | 41.2 / 40.4 / 26.6 | met |
-| untrimmed threshold (stretch), 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.584 / 1.538 / 1.648 (nominal) | 1.496 to 1.659 over all 90 runs | met |
-| trim_step | ≤ 0.8 % | 0.781 / 0.785 / 0.780 | 0.781 / 0.785 / 0.780 | met |
-| trim_span | ≥ 12 % | 12.05 / 12.05 / 12.05 | 12.05 / 12.05 / 12.05 | met |
-| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.584 | 1.581 | met |
-| function | 1.380 to 1.725 V | 1.584 / 1.537 / 1.648 | 1.581 / 1.535 / 1.646 | met |
-| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.65 | 2.66 | met |
-| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.787 / 0.807 / 0.770 | 0.799 / 0.815 / 0.792 | met |
-| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 0.94 / 1.37 / 0.59 | 1.29 / 1.92 / 0.85 | met |
-| hold_fast, 1 µs ramp | ≥ 0 mV | 228.9 / 215.7 / 229.6 | 213.6 / 212.7 / 227.0 | met |
-| hold_slow, 100 µs ramp | ≥ 0 mV | 59.9 / 77.6 / 49.9 | 69.1 / 87.0 / 57.4 | met |
-| startup, vref within 2 % | ≤ 1.35 V | 1.079 / 1.181 / 0.719 | 1.266 / 1.354 / 0.754 | open |
-| model_agreement | ≤ 8 mV | no model yet | | open |
-| low_supply (project), highest RST_N / VDD from 0.4 to 0.9 V | ≤ 0.2 | 0.084 / 0.085 / 0.073 | 0.084 / 0.085 / 0.073 | met |
-| dip_assert (project) | ≤ 2 µs | 1.86 / 2.75 / 1.51 | 2.15 / 7.07 / 1.72 | open |
-| dip_hold (project) | ≥ 0 mV | 38.5 / 49.1 / 33.2 | 44.8 / 55.4 / 38.1 | met |
-| hysteresis_seeds (project), tt, 10 seeds at −40 and 85 °C | 20 to 50 mV | | 15.1 to 108.5 mV, 9 of 20 outside | open |
-| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | | 0.780 to 0.794 / 0.781 to 0.799 / 0.779 to 0.793 | met |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| vth_fall_trimmed, code of 27 °C, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.534 to 1.551 | 1.535 to 1.553 | 1.531 to 1.560 | met |
+| hysteresis, trimmed code | 20 to 50 mV | 42.0 | 40.5 | 27.7 | met |
+| untrimmed (stretch), code 00000, 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.518 to 1.624 | 1.466 to 1.575 | 1.568 to 1.685 | 6 of 90 over the top, all at ff_hot; gates nothing |
+| trim_step | ≤ 0.8 % | 0.781 | 0.786 | 0.781 | met |
+| trim_span | ≥ 12 % | 12.06 | 12.06 | 12.06 | met |
+| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.582 | | | met |
+| function | 1.380 to 1.725 V | 1.582 | 1.535 | 1.647 | met |
+| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.66 | | | met |
+| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.803 | 0.816 | 0.797 | met |
+| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 1.29 | 1.93 | 0.84 | met |
+| hold_fast, 1 µs ramp | ≥ 0 mV | 212.9 | 212.6 | 226.2 | met |
+| hold_slow, 100 µs ramp | ≥ 0 mV | 69.2 | 88.3 | 57.3 | met |
+| startup, vref within 2 % | ≤ 1.35 V | 1.240 | 1.282 | 0.691 | met |
+| model_agreement, model against transistors | ≤ 8 mV | 0.51 | 1.00 | 0.23 | met |
+| low_supply (project), highest RST_N / VDD from 0.4 to 0.9 V | ≤ 0.2 | 0.127 | 0.127 | 0.116 | met |
+| dip_assert (project) | ≤ 2 µs | 2.10 | 3.07 | 1.70 | open |
+| dip_hold (project) | ≥ 0 mV | 45.1 | 56.4 | 38.1 | met |
+| hysteresis_seeds (project), 10 seeds at −40 and 85 °C | 20 to 50 mV | 13.3 to 88.4, 12 of 20 outside | | | open |
+| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | 0.780 to 0.795 | 0.782 to 0.799 | 0.780 to 0.794 | met |
 
-The drawn cells alone (`signoff run signoff/analog.toml`, extracted, same
-day and circuit) pass DRC, LVS and every row:
+The drawn cells alone pass DRC, LVS and every row of their own:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | vref, reference alone | 0.13 to 0.16 V | 0.1419 | 0.1376 | 0.1471 |
 | vref_line, 1.30 to 1.98 V | ≤ 3 mV/V | 0.33 | 0.35 | 0.31 |
 | input_hysteresis, comparator alone | 1.8 to 4.6 mV | 3.63 | 3.17 | 3.39 |
-| divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.780 |
+| divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.781 |
 | divider_span, divider alone | ≥ 12 % | 12.05 | 12.05 | 12.05 |
-
-The deglitch and output cells were drawn afterwards. In `signoff run
-signoff/analog.toml` with all five cells extracted, run on 2026-12-25 on the
-circuit of the commit that added those two layouts, every cell passes DRC and
-LVS and every row holds, the five rows above with the same figures, and:
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| filter_tau, deglitch alone | 0.19 to 0.47 µs | 0.353 | 0.448 | 0.270 |
+| filter_tau, deglitch alone | 0.19 to 0.47 µs | 0.281 | 0.356 | 0.215 |
 | schmitt_fall, output alone, fraction of VDD | 0.36 to 0.45 | 0.387 | 0.390 | 0.376 |
 | schmitt_rise, output alone, fraction of VDD | 0.50 to 0.70 | 0.587 | 0.617 | 0.550 |
 
-On the schematic the time constant is 0.337, 0.429 and 0.256 µs. Most of
-the 5 % that extraction adds is 22 fF that Magic finds between the plates
-of CF beside the capacitor's own model (a lone cap_mim_m3_1 shows the same),
-so the extracted figure errs on the slow side. The filter is slower than the
-250 ns of the plan, because RF measures 649 kΩ in the tt model (see
-`doc/failures.md`). The limits of these three rows keep the step row at
-ss_cold, which asserts after 1.963 µs with both cells extracted (1.923 µs
-with them on their schematics, `signoff sim` of the step bench). The
-whole-monitor rows of `signoff/models.toml` still simulate the deglitch and
-output cells on their schematics.
-
-The planted layout fault (vref routed beside cs_out, 9 fF) brings the
-input hysteresis to 1.12 to 1.48 mV and is caught. The open rows and the
-parts not built yet are listed in `signoff/pending`, which CI prints. With
-those rows listed, `signoff run signoff/models.toml` ends in SIGNOFF OPEN,
-which is not a sign-off.
+Four faults are planted in copies of the project, each a patch that
+patches the schematic and the layout script alike, and each is caught by a
+figure: the reference's followers drawn at W = 7.2 µm for 2.7 µm (vref
+0.171 to 0.189 V, row vref), vref routed beside cs_out (input hysteresis
+1.12 to 1.48 mV), the trim pins wired in reverse order (largest step
+18.7 %, row trim_step) and the gate of the start-up kick MS5 on VSS
+(startup 1.73 V at tt, no settled vref at ss_cold). The two open rows stand
+in `signoff/pending`, which CI prints, so `signoff run signoff/models.toml`
+ends in SIGNOFF OPEN, which is not a sign-off; `signoff run
+signoff/analog.toml` ends in SIGNOFF PASS.
 
 ## Ports
 

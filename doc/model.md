@@ -31,8 +31,7 @@ measured trip points. τ_s is 10 ns, w is 10 µV on the comparator input and
 The bench `model` (`benches/model.py`, run by `signoff run
 signoff/models.toml` and by `make model`) measures every parameter on the
 blocks alone, at the corner of the run, through the same netlists as the
-other rows (the reference, comparator and divider extracted from their
-layouts, the deglitch and output cells from their schematics):
+other rows (every cell extracted from its layout):
 
 | parameter | block run |
 |---|---|
@@ -55,20 +54,30 @@ thresholds as `rise_err_mv` (no row).
 
 ## Accuracy
 
-`make model` on 2026-12-25 (out folder build/signoff/model; reference,
-comparator and divider extracted, deglitch and output on their schematics):
+`signoff run signoff/models.toml` (`make corners`, out folder
+build/signoff/models) on 2026-12-26, every cell extracted from its layout:
 
 | corner | code | model falling / transistors (V) | vth_err_mv | model rising / transistors (V) | rise_err_mv |
 |---|---|---|---|---|---|
-| tt, 27 °C | −3 | 1.5451 / 1.5447 | 0.39 | 1.5855 / 1.5871 | 1.60 |
-| ss_cold, −40 °C | 0 | 1.5356 / 1.5346 | 1.00 | 1.5732 / 1.5748 | 1.57 |
-| ff_hot, 85 °C | −9 | 1.5338 / 1.5338 | 0.01 | 1.5592 / 1.5603 | 1.11 |
+| tt, 27 °C | −3 | 1.5454 / 1.5449 | 0.51 | 1.5856 / 1.5874 | 1.77 |
+| ss_cold, −40 °C | 0 | 1.5360 / 1.5350 | 1.00 | 1.5740 / 1.5754 | 1.33 |
+| ff_hot, 85 °C | −9 | 1.5340 / 1.5343 | 0.23 | 1.5594 / 1.5606 | 1.24 |
 
-The falling threshold agrees within 1 mV at every corner, so the 4 mV aim
+The parameters of that run:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vref at the corner's temperature (V) | 0.14182 | 0.13754 | 0.14699 |
+| `trip_fall`, `trip_rise` (mV) | −1.72, 1.85 | −1.57, 1.69 | −0.97, 1.38 |
+| `tau`, `tau_rise` (µs) | 0.272, 0.530 | 0.349, 0.799 | 0.206, 0.398 |
+| `schmitt_low`, `schmitt_high` | 0.416, 0.625 | 0.396, 0.636 | 0.429, 0.610 |
+| `v_ready` (V) | 1.216 | 1.289 | 0.781 |
+
+The falling threshold agrees within 1.0 mV at every corner, so the 4 mV aim
 is met with room. What is left comes from the parameters being taken at a
 fixed VDD of 1.54 V while the monitor trips at 1.53 to 1.55 V on a moving
 supply: the comparator's and the filter's supply dependence during the ramp
-is not in the model. The rising threshold is 1.1 to 1.6 mV early in the
+is not in the model. The rising threshold is 1.2 to 1.8 mV early in the
 model, because the filt rise is a current-limited slew rather than the
 exponential the model gives it, and only its delay to `schmitt_high` is
 matched.
