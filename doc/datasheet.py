@@ -23,6 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import mc_summary  # noqa: E402
 import monitor  # noqa: E402
 
 GENERATOR = "doc/datasheet.py"
@@ -968,24 +969,44 @@ def powerup_curves(sheet):
               f"{describe(states)}. Run: models, {record.date}.", "")
 
 
+def mc_runs(record):
+    """(corner, temp, sample, threshold, hysteresis) of every mismatch run, from
+    values.csv, or from each run's own figures when values.csv leaves the row
+    out because a run gave no value. A run without a threshold has None."""
+    thresholds = [value for value in record.values if value.row == "vth_fall_trimmed"]
+    if thresholds:
+        hysteresis = {(value.corner, value.condition("temp"), value.sample): value.value
+                      for value in record.values if value.row == "hysteresis_seeds"}
+        return [(value.corner, value.condition("temp"), value.sample, value.value,
+                 hysteresis.get((value.corner, value.condition("temp"), value.sample)))
+                for value in thresholds]
+    try:
+        runs = mc_summary.collect(record.folder)
+    except mc_summary.SummaryError as error:
+        raise RecordError(f"{record.folder}: {error}") from None
+    return [(run["corner"], run["temp"], run["sample"], run["figures"].get("vth_fall_v"),
+             run["figures"].get("hyst_mv")) for run in runs]
+
+
 def histogram(sheet):
     record = sheet.runs["mc"]
     sheet.add("### Trimmed threshold over mismatch seeds", "")
     if not record.present:
         return not_run(sheet, "the histogram of the trimmed threshold", record)
-    values = [value for value in record.values if value.row == "vth_fall_trimmed"]
-    if not values:
-        raise RecordError(f"{record.folder}: the mc record holds no vth_fall_trimmed value")
+    runs = mc_runs(record)
+    measured = [run for run in runs if run[3] is not None]
+    if not measured:
+        raise RecordError(f"{record.folder}: the mc record holds no trimmed threshold")
     groups = {}
-    for value in values:
-        groups.setdefault(value.condition("temp"), []).append(value.value)
+    for _, temp, _, threshold, _ in measured:
+        groups.setdefault(temp, []).append(threshold)
     ordered = [(f"{temp:g} °C" if temp is not None else "corner temperature", numbers)
                for temp, numbers in sorted(groups.items(), key=lambda item: (item[0] is None, item[0] or 0))]
     row = sheet.models.row("vth_fall_trimmed")
     draw_histogram(sheet.image("datasheet_histogram.png"), ordered, [row.min, row.max], monitor.TRIM_TARGET)
-    seeds = {value.sample for value in values}
-    corners = sorted({value.corner for value in values})
-    everything = [value.value for value in values]
+    seeds = {run[2] for run in runs}
+    corners = sorted({run[0] for run in runs})
+    everything = [run[3] for run in measured]
     outside = sum(row.margin(number) < 0 for number in everything)
     states = cell_states(record, "trim", sheet.models.cells)
     sheet.add(f"![Trimmed threshold over mismatch seeds]({link(sheet, sheet.image('datasheet_histogram.png'))})", "",
@@ -993,11 +1014,18 @@ def histogram(sheet):
               f"{words([label for label, _ in ordered])}, corner {words(corners)}. Range {min(everything):.4f} to "
               f"{max(everything):.4f} V, {outside} outside {row.limit}; the target is {monitor.TRIM_TARGET:g} V "
               f"(solid line). Netlist {describe(states)}. Run: mc, {record.date}.", "")
-    hysteresis = [value.value for value in record.values if value.row == "hysteresis_seeds"]
+    failed = [run for run in runs if run[3] is None]
+    if failed:
+        names = words([f"seed {sample} at {temp:g} °C" if temp is not None else f"seed {sample}"
+                       for _, temp, sample, _, _ in failed])
+        sheet.add(f"{len(failed)} of {len(runs)} runs printed no threshold ({names}); they count as misses "
+                  "and are not in the histogram.", "")
+    hysteresis = [run[4] for run in measured if run[4] is not None]
     if hysteresis:
         limit = sheet.models.row("hysteresis_seeds")
         missed = sum(limit.margin(number) < 0 for number in hysteresis)
-        sheet.add(f"The same record holds the hysteresis of {len(hysteresis)} of those runs (row `hysteresis_seeds`): "
+        sheet.add(f"The same record holds the hysteresis of {len(hysteresis)} of those runs, against the limit of row "
+                  f"`hysteresis_seeds`: "
                   f"{min(hysteresis):.1f} to {max(hysteresis):.1f} mV, {missed} outside {limit.limit}.", "")
 
 

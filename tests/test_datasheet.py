@@ -198,3 +198,27 @@ def test_sweep_points_beyond_a_limit(config, values):
     text = datasheet.beyond(record, "hysteresis", config.row("hysteresis"), "hysteresis")
     assert text == " Outside the hysteresis limit (20 to 50 mV): ss_cold (18 mV)."
     assert "Every point lies within" in datasheet.beyond(record, "current", config.row("current"), "current")
+
+
+def mc_run(folder, name, lines):
+    run = folder / "spec" / "trim" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_mc_runs_from_each_run_when_a_run_failed(tmp_path):
+    folder = tmp_path / "mc"
+    mc_run(folder, "tt_temp_-40_sample_1", ["code = -3", "vth_fall_v = 1.5412", "hyst_mv = 61.5"])
+    mc_run(folder, "tt_temp_85_sample_1", ["code = -3", "vth_fall_v = 1.5377", "hyst_mv = 18.2"])
+    mc_run(folder, "tt_temp_-40_sample_2", ["code = 1", "error: no figure"])
+    record = datasheet.Record("mc", folder, "signoff/models.toml", "make mc", values=[])
+    runs = sorted(datasheet.mc_runs(record), key=lambda run: (run[2], run[1]))
+    assert runs == [("tt", -40.0, 1, 1.5412, 61.5), ("tt", 85.0, 1, 1.5377, 18.2), ("tt", -40.0, 2, None, None)]
+
+
+def test_mc_runs_with_a_garbled_figure_fail(tmp_path):
+    folder = tmp_path / "mc"
+    mc_run(folder, "tt_temp_27_sample_1", ["vth_fall_v = 1.5x"])
+    record = datasheet.Record("mc", folder, "signoff/models.toml", "make mc", values=[])
+    with pytest.raises(datasheet.RecordError):
+        datasheet.mc_runs(record)

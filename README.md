@@ -129,16 +129,17 @@ between its two thresholds during a sag.
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem,
-Magic, Python 3 with NumPy, matplotlib and pytest, and the sign-off command
-`signoff`, which judges every row of the specification, runs DRC, LVS and
-extraction of the drawn cells, and plants the layout fault. Only a last line
+Magic, OpenVAF, KLayout's Python module (for `make pictures` only), Python 3
+with NumPy, matplotlib and pytest, and the sign-off command `signoff`, which
+judges every row of the specification, runs DRC, LVS and extraction of the
+drawn cells, and plants the four faults. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
 every failure stands in `signoff/pending`.
 
 On a fresh machine:
 
 ```
-bash .ci/run      # installs make, pip, pytest and NumPy where missing, then runs make check
+bash .ci/run      # installs make, pip, pytest, NumPy and matplotlib where missing, then runs make check
 make typ          # the whole monitor on transistors at the typical corner
 ```
 

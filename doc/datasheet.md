@@ -46,34 +46,29 @@ Min and max are taken over every corner, temperature and mismatch seed that the 
 
 | row | condition | min | typ (tt, 27 °C) | max | unit | limit | worst at | values | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| vth_fall_trimmed | falling threshold with the code chosen at 27 C, 1 mV/us ramp, -40 to 85 C | 1.5304 | 1.5407 | 1.5585 | V | 1.49 to 1.59 V | ff_hot temp=85 sample 6 | 90 | met | mixed | models |
-| hysteresis | rising minus falling threshold at the trimmed code, 1 mV/us ramps | 26.57 | 41.151 | 41.151 | mV | 20 to 50 mV | ff_hot | 3 | met | mixed | models |
-| untrimmed | falling threshold at the power-up code 00000, within 8 percent | 1.496 | 1.5783 | 1.6595 | V | 1.4168 to 1.6632 V | ff_hot temp=85 sample 6 | 90 | met, stretch | mixed | models |
-| trim_step | largest threshold step between adjacent codes, in percent of the threshold at the centre of the range, divider at VDD = 1.54 V | 0.78047 | 0.78123 | 0.78545 | % | ≤ 0.8 % | ss_cold | 3 | met | extracted | models |
-| trim_span | the smaller reach of codes -16 and +15 below and above the centre of the range, in percent of the threshold there | 12.052 | 12.054 | 12.054 | % | ≥ 12 % | ss_cold | 3 | met | extracted | models |
-| function_typ | reset releases on power-up and asserts on the way down, at code 00000, inside the window from which the trim reaches 1.54 V | 1.5815 | 1.5815 | 1.5815 | V | 1.38 to 1.725 V | tt | 1 | met | mixed | models |
-| function | the same function at every corner | 1.5347 | 1.5815 | 1.6465 | V | 1.38 to 1.725 V | ff_hot | 3 | met | mixed | models |
-| supply_current | monitor supply current at 1.8 V, settled, from a transient; load cells excluded | 2.6632 | 2.6632 | 2.6632 | µA | ≤ 8 µA | tt | 1 | met | mixed | models |
-| supply_current_low | stretch: monitor supply current at 1.8 V | 2.6632 | 2.6632 | 2.6632 | µA | ≤ 4 µA | tt | 1 | met, stretch | mixed | models |
-| noise_immunity | lowest RST_N minus half the local supply over 1 us after release: 1.70 V through 5 ohm and 1 nH, 64 sky130_fd_sc_hd inverters toggling at 100 MHz (no figure if the local ripple is under 100 mV peak to peak) | 0.79183 | 0.7994 | 0.81491 | V | ≥ 0 V | ff_hot | 3 | met | mixed | models |
-| assert_time | RST_N asserted after a supply step from 1.8 V to 1.40 V, taken after at least 2 us of release (no figure otherwise) | 0.84744 | 1.2872 | 1.9232 | µs | ≤ 2 µs | ss_cold | 3 | met | mixed | models |
-| hold_fast | 0 to 1.8 V in 1 us: supply at the first instant from VDD = 0.9 V on with RST_N above VDD/2, minus the rising threshold at the same code on a 1 mV/us ramp | 212.81 | 213.64 | 227.03 | mV | ≥ 0 mV | ss_cold | 3 | met | mixed | models |
-| hold_slow | 0 to 1.8 V in 100 us: supply at the first instant from VDD = 0.9 V on with RST_N above VDD/2, minus the rising threshold at the same code on a 1 mV/us ramp | 57.425 | 69.099 | 87.138 | mV | ≥ 0 mV | ff_hot | 3 | met | mixed | models |
-| startup | supply above which the reference stays within 2 percent of its settled value, worst of 0 to 1.8 V in 100 us and in 10 ms (no figure unless the settled value and the loop current are inside their design windows) | 0.75426 | 1.2657 | 1.3538 | V | ≤ 1.35 V | ss_cold | 3 | open, missed at 1 of 3 | mixed | models |
-| model_agreement | magnitude of model minus transistors on the falling threshold, model parameters from block runs at the same corner |  |  |  | mV | ≤ 8 mV |  |  | open, not measured | - | models |
-| dip_assert (project) | worst assertion time over dips to 0.7 V (10 ns and 1 us falls) and sags held at 0.9 to 1.4 V, from a confirmed release, timed from the start of the fall | 1.7215 | 2.15 | 7.0685 | µs | ≤ 2 µs | ss_cold | 3 | open, missed at 2 of 3 | mixed | models |
-| dip_hold (project) | least supply at the release after a dip to 0.7 V (returns of 10 ns, 1 us and 100 us) minus the rising threshold on a 1 mV/us ramp | 38.056 | 44.837 | 55.56 | mV | ≥ 0 mV | ff_hot | 3 | met | mixed | models |
-| low_supply (project) | highest RST_N / VDD while VDD rises from 0.4 to 0.9 V, on the 1 us and the 100 us ramp from 0 V (design review V1) | 0.073464 | 0.084145 | 0.084813 |  | ≤ 0.2 | ss_cold | 3 | met | mixed | models |
-| hysteresis_seeds (project) | hysteresis at the trimmed code over ten mismatch seeds at both ends of the temperature range | 15.059 |  | 108.55 | mV | 20 to 50 mV | tt temp=85 sample 2 | 20 | open, missed at 9 of 20 | mixed | models |
-| trim_step_seeds (project) | largest threshold step between adjacent codes over ten mismatch seeds, divider at VDD = 1.54 V (design review R4) | 0.77922 | 0.78378 | 0.79892 | % | ≤ 0.8 % | ss_cold sample 8 | 30 | met | extracted | models |
+| vth_fall_trimmed | falling threshold with the code chosen at 27 C, 1 mV/us ramp, -40 to 85 C | 1.5312 | 1.5374 | 1.5601 | V | 1.49 to 1.59 V | ff_hot temp=85 sample 6 | 90 | met | extracted | models |
+| hysteresis | rising minus falling threshold at the trimmed code, 1 mV/us ramps | 27.733 | 42.001 | 42.001 | mV | 20 to 50 mV | ff_hot | 3 | met | extracted | models |
+| untrimmed | falling threshold at the power-up code 00000, within 8 percent | 1.4665 | 1.5655 | 1.6852 | V | 1.4168 to 1.6632 V | ff_hot temp=85 sample 2 | 90 | missed at 6 of 90, stretch | extracted | models |
+| trim_step | largest threshold step between adjacent codes, in percent of the threshold at the centre of the range, divider at VDD = 1.54 V | 0.78084 | 0.7815 | 0.78576 | % | ≤ 0.8 % | ss_cold | 3 | met | extracted | models |
+| trim_span | the smaller reach of codes -16 and +15 below and above the centre of the range, in percent of the threshold there | 12.057 | 12.059 | 12.059 | % | ≥ 12 % | ss_cold | 3 | met | extracted | models |
+| function_typ | reset releases on power-up and asserts on the way down, at code 00000, inside the window from which the trim reaches 1.54 V | 1.5819 | 1.5819 | 1.5819 | V | 1.38 to 1.725 V | tt | 1 | met | extracted | models |
+| function | the same function at every corner | 1.535 | 1.5819 | 1.6466 | V | 1.38 to 1.725 V | ff_hot | 3 | met | extracted | models |
+| supply_current | monitor supply current at 1.8 V, settled, from a transient; load cells excluded | 2.6642 | 2.6642 | 2.6642 | µA | ≤ 8 µA | tt | 1 | met | extracted | models |
+| supply_current_low | stretch: monitor supply current at 1.8 V | 2.6642 | 2.6642 | 2.6642 | µA | ≤ 4 µA | tt | 1 | met, stretch | extracted | models |
+| noise_immunity | lowest RST_N minus half the local supply over 1 us after release: 1.70 V through 5 ohm and 1 nH, 64 sky130_fd_sc_hd inverters toggling at 100 MHz (no figure if the local ripple is under 100 mV peak to peak) | 0.79688 | 0.80308 | 0.81638 | V | ≥ 0 V | ff_hot | 3 | met | extracted | models |
+| assert_time | RST_N asserted after a supply step from 1.8 V to 1.40 V, taken after at least 2 us of release (no figure otherwise) | 0.83981 | 1.2867 | 1.9312 | µs | ≤ 2 µs | ss_cold | 3 | met | extracted | models |
+| hold_fast | 0 to 1.8 V in 1 us: supply at the first instant from VDD = 0.9 V on with RST_N above VDD/2, minus the rising threshold at the same code on a 1 mV/us ramp | 212.61 | 212.9 | 226.19 | mV | ≥ 0 mV | ss_cold | 3 | met | extracted | models |
+| hold_slow | 0 to 1.8 V in 100 us: supply at the first instant from VDD = 0.9 V on with RST_N above VDD/2, minus the rising threshold at the same code on a 1 mV/us ramp | 57.296 | 69.201 | 88.267 | mV | ≥ 0 mV | ff_hot | 3 | met | extracted | models |
+| startup | supply above which the reference stays within 2 percent of its settled value, worst of 0 to 1.8 V in 100 us and in 10 ms (no figure unless the settled value and the loop current are inside their design windows) | 0.69055 | 1.2405 | 1.2818 | V | ≤ 1.35 V | ss_cold | 3 | met | extracted | models |
+| model_agreement | magnitude of model minus transistors on the falling threshold, model parameters from block runs at the same corner | 0.22817 | 0.50567 | 1.005 | mV | ≤ 8 mV | ss_cold | 3 | met | model against extracted | models |
+| dip_assert (project) | worst assertion time over dips to 0.7 V (10 ns and 1 us falls) and sags held at 0.9 to 1.4 V, from a confirmed release, timed from the start of the fall | 1.7001 | 2.1 | 3.0657 | µs | ≤ 2 µs | ss_cold | 3 | open, missed at 2 of 3 | extracted | models |
+| dip_hold (project) | least supply at the release after a dip to 0.7 V (returns of 10 ns, 1 us and 100 us) minus the rising threshold on a 1 mV/us ramp | 38.118 | 45.105 | 56.445 | mV | ≥ 0 mV | ff_hot | 3 | met | extracted | models |
+| low_supply (project) | highest RST_N / VDD while VDD rises from 0.4 to 0.9 V, on the 1 us and the 100 us ramp from 0 V (design review V1) | 0.11601 | 0.12652 | 0.1268 |  | ≤ 0.2 | ss_cold | 3 | met | extracted | models |
+| hysteresis_seeds (project) | hysteresis at the trimmed code over ten mismatch seeds at both ends of the temperature range | 13.301 |  | 88.414 | mV | 20 to 50 mV | tt temp=85 sample 5 | 20 | open, missed at 12 of 20 | extracted | models |
+| trim_step_seeds (project) | largest threshold step between adjacent codes over ten mismatch seeds, divider at VDD = 1.54 V (design review R4) | 0.77953 | 0.78411 | 0.79924 | % | ≤ 0.8 % | ss_cold sample 8 | 30 | met | extracted | models |
 
-In the netlist column, "mixed" means monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics.
-
-- `startup` is open: 1.354 V at ss_cold on the extracted reference (limit 1.35 V; 1.27 V at tt, 0.75 V at ff_hot; 1.18 V at ss_cold on the schematic): on the 100 us ramp the loop starts late and vref follows the comparator's tail until VDD = 1.35 V. The line sensitivity itself is 0.31 to 0.35 mV/V; attempts recorded among the design failures (longer mirrors, longer followers, cascoded loop and followers).
-- `model_agreement` was run and gave no value: there is no [[bench]] named model yet.
-- `model_agreement` is open: no behavioural model and no model bench yet.
-- `dip_assert` is open: 7.07 us at ss_cold and 2.15 us at tt on the extracted core (limit 2 us): the sags held at 0.9 to 1.4 V (2.3 to 2.8 us) wait for the comparator, and the dips to 0.7 V (4.9 us with a 10 ns fall, 7.07 us with a 1 us fall) for the ready detector, whose delay on the extracted reference was not isolated (2.75 us worst on the schematic core); 1.72 us at ff_hot. Attempts recorded among the design failures: a replica of the tail and pair against half a mirror unit and a keeper (5.15 us), the resistor pull-up with a 3:1 mirror (no assertion at 0.7 V), the quarter-unit subtraction with an 8:1 mirror (0.92 us for the 10 ns dip on the schematic reference).
-- `hysteresis_seeds` is open: 15.1 to 108.5 mV over ten seeds at -40 and 85 C, tt, extracted core, 9 of 20 outside 20 to 50 mV: the load mismatch against beta - 1 is a ratio of about 0.5 to 0.8 where 0.067 is needed; attempts recorded among the design failures (loads by area, loads in strong inversion, a weak-inversion pair, sinks).
+- `dip_assert` is open: 3.07 us at ss_cold and 2.10 us at tt with every cell extracted (limit 2 us), timed from the start of the fall: the dip to 0.7 V with a 1 us fall (3.06 us) and the sags held at 0.9 to 1.4 V (2.30 to 2.75 us at ss_cold; 2.10 us at tt for 1.4 V) wait for the comparator at a low supply; 1.70 us at ff_hot. Attempts recorded among the design failures: a replica of the tail and pair against half a mirror unit and a keeper (5.15 us), the resistor pull-up with a 3:1 mirror (no assertion at 0.7 V), the quarter-unit subtraction with an 8:1 mirror, ready_n moved away from rd and rn in the reference layout (7.24 to 3.06 us).
+- `hysteresis_seeds` is open: 13.3 to 88.4 mV over ten seeds at -40 and 85 C, tt, every cell extracted, 12 of 20 outside 20 to 50 mV: the load mismatch against beta - 1 is a ratio of about 0.5 to 0.8 where 0.067 is needed; attempts recorded among the design failures (loads by area, loads in strong inversion, a weak-inversion pair, sinks).
 
 ### Drawn blocks alone
 
@@ -82,10 +77,13 @@ The reference, comparator and divider, each extracted from its layout and simula
 | row | condition | min | typ (tt, 27 °C) | max | unit | limit | worst at | values | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | vref | settled vref of the reference alone at the corner's supply, inside the window that the divider ratio and the comparator's headroom allow | 0.13758 | 0.1419 | 0.14711 | V | 0.13 to 0.16 V | ss_cold | 3 | met | extracted | analog |
-| vref_line | change of vref from VDD = 1.30 to 1.98 V, per volt (startup row's headroom) | 0.30779 | 0.32765 | 0.34838 | mV/V | ≤ 3 mV/V | ss_cold | 3 | met | extracted | analog |
+| vref_line | change of vref from VDD = 1.30 to 1.98 V, per volt (startup row's headroom) | 0.30779 | 0.3275 | 0.34809 | mV/V | ≤ 3 mV/V | ss_cold | 3 | met | extracted | analog |
 | input_hysteresis | input-referred hysteresis of the comparator alone on a slow ramp of vdiv about vref: 20 to 50 mV at VDD times vref / Vth | 3.173 | 3.6334 | 3.6334 | mV | 1.8 to 4.6 mV | tt | 3 | met | extracted | analog |
 | divider_step | largest threshold step between adjacent codes, divider alone at VDD = 1.54 V | 0.78047 | 0.78123 | 0.78545 | % | ≤ 0.8 % | ss_cold | 3 | met | extracted | analog |
 | divider_span | the smaller reach of codes -16 and +15 from the centre, divider alone at VDD = 1.54 V | 12.052 | 12.054 | 12.054 | % | ≥ 12 % | ss_cold | 3 | met | extracted | analog |
+| filter_tau | time constant of filt after cs_out falls from VDD with ready_n low, deglitch alone, loaded by the Schmitt inputs | 0.21474 | 0.28103 | 0.35622 | µs | 0.19 to 0.47 µs | ff_hot | 3 | met | extracted | analog |
+| schmitt_fall | falling trip of filt over VDD on a 100 us ramp, output block alone | 0.3758 | 0.38677 | 0.38961 |  | 0.36 to 0.45 | ff_hot | 3 | met | extracted | analog |
+| schmitt_rise | rising trip of filt over VDD on a 100 us ramp, output block alone | 0.55039 | 0.58714 | 0.61707 |  | 0.5 to 0.7 | ff_hot | 3 | met | extracted | analog |
 
 ## Curves
 
@@ -93,39 +91,41 @@ The reference, comparator and divider, each extracted from its layout and simula
 
 ![Thresholds against temperature](datasheet_thresholds.png)
 
-Falling and rising thresholds at the code that the production trim picked at 27 °C, nominal die, at each corner's process and supply. Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: sweeps, 2026-12-25 22:41 UTC. Every point lies within the falling threshold limit (1.49 to 1.59 V).
+Falling and rising thresholds at the code that the production trim picked at 27 °C, nominal die, at each corner's process and supply. Netlist extracted. Run: sweeps, 2026-12-26 01:15 UTC. Every point lies within the falling threshold limit (1.49 to 1.59 V).
 
 ### Hysteresis against temperature
 
 ![Hysteresis against temperature](datasheet_hysteresis.png)
 
-Rising minus falling threshold at the trimmed code, nominal die. Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: sweeps, 2026-12-25 22:41 UTC. Outside the hysteresis limit (20 to 50 mV): ss_cold temp=85 (50.002 mV).
+Rising minus falling threshold at the trimmed code, nominal die. Netlist extracted. Run: sweeps, 2026-12-26 01:15 UTC. Every point lies within the hysteresis limit (20 to 50 mV).
 
 ### Supply current against VDD
 
 ![Supply current against VDD](datasheet_current.png)
 
-Settled supply current of the monitor at code 00000, load cells excluded, nominal die. Hollow markers are points where RST_N was still asserted at the end of the run. Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: sweeps, 2026-12-25 22:41 UTC.
+Settled supply current of the monitor at code 00000, load cells excluded, nominal die. Hollow markers are points where RST_N was still asserted at the end of the run. Netlist extracted. Run: sweeps, 2026-12-26 01:15 UTC.
 
 ### Assertion time against step depth
 
 ![Assertion time against step depth](datasheet_step.png)
 
-Time from the start of a 10 ns supply step from 1.8 V to RST_N below VDD/2, from at least 2 µs of release, at the trimmed code, nominal die. Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: sweeps, 2026-12-25 22:41 UTC. Outside the assert_time limit (≤ 2 µs): ss_cold step_to=1.45 (2.2976 µs), ss_cold step_to=0.9 (2.3451 µs) and ss_cold step_to=0.7 (4.8965 µs). That limit applies to the step to 1.40 V alone.
+Time from the start of a 10 ns supply step from 1.8 V to RST_N below VDD/2, from at least 2 µs of release, at the trimmed code, nominal die. Netlist extracted. Run: sweeps, 2026-12-26 01:15 UTC. Outside the assert_time limit (≤ 2 µs): ss_cold step_to=1.45 (2.2866 µs). That limit applies to the step to 1.40 V alone.
 
 ### RST_N on power-up ramps
 
 ![RST_N on power-up ramps](datasheet_powerup.png)
 
-RST_N and VDD from the powerup bench's own waveforms (`ramp_1us.dat`, `ramp_100us.dat`) at tt, ss_cold and ff_hot, at the code trimmed at 27 °C. Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: models, 2026-12-25 23:29 UTC.
+RST_N and VDD from the powerup bench's own waveforms (`ramp_1us.dat`, `ramp_100us.dat`) at tt, ss_cold and ff_hot, at the code trimmed at 27 °C. Netlist extracted. Run: models, 2026-12-26 01:10 UTC.
 
 ### Trimmed threshold over mismatch seeds
 
 ![Trimmed threshold over mismatch seeds](datasheet_histogram.png)
 
-Falling threshold at the code picked at 27 °C, 300 runs: 100 seeds at -40 °C, 27 °C and 85 °C, corner tt. Range 1.5294 to 1.5547 V, 0 outside 1.49 to 1.59 V; the target is 1.54 V (solid line). Netlist mixed (monrail_reference, monrail_divider and monrail_comparator extracted from their layouts, monrail_deglitch and monrail_output on their schematics). Run: mc, 2026-12-25 21:36 UTC.
+Falling threshold at the code picked at 27 °C, 89 runs: 30 seeds at -40 °C, 27 °C and 85 °C, corner tt. Range 1.5292 to 1.5524 V, 0 outside 1.49 to 1.59 V; the target is 1.54 V (solid line). Netlist extracted. Run: mc, 2026-12-26 01:28 UTC.
 
-The same record holds the hysteresis of 200 of those runs (row `hysteresis_seeds`): 8.6 to 108.5 mV, 103 outside 20 to 50 mV.
+1 of 90 runs printed no threshold (seed 18 at -40 °C); they count as misses and are not in the histogram.
+
+The same record holds the hysteresis of 89 of those runs, against the limit of row `hysteresis_seeds`: 10.7 to 101.0 mV, 50 outside 20 to 50 mV.
 
 ### Drawn cells
 
@@ -140,6 +140,14 @@ monrail_comparator, from `layout/monrail_comparator.tcl`.
 ![monrail_divider](../layout/monrail_divider.png)
 
 monrail_divider, from `layout/monrail_divider.tcl`.
+
+![monrail_deglitch](../layout/monrail_deglitch.png)
+
+monrail_deglitch, from `layout/monrail_deglitch.tcl`.
+
+![monrail_output](../layout/monrail_output.png)
+
+monrail_output, from `layout/monrail_output.tcl`.
 
 ## Trim
 
@@ -190,16 +198,13 @@ Production trims each die once, at 27 °C:
 
 The trim, step, noise, powerup and dip benches run this procedure on every simulated die before they measure, so their figures are those of the trimmed part.
 
-Codes picked for the nominal die (run models, 2026-12-25 23:29 UTC): tt -3, ss_cold +1, ff_hot -8.
-Codes picked over the 300 runs of the mc record (2026-12-25 21:36 UTC): -10 to +4.
+Codes picked for the nominal die (run models, 2026-12-26 01:10 UTC): tt -3, ss_cold +1, ff_hot -8.
 
 ## Not run
 
 - No silicon exists: every figure in this datasheet is a simulation in ngspice with the kit's models.
-- monrail_deglitch and monrail_output have no layout, so every row simulates their schematics with estimated wire loads.
-- The mc record holds the trim bench at tt over 100 seeds at -40 °C, 27 °C and 85 °C. The corners ss_cold and ff_hot and every other bench have no mismatch run beyond the seeds of their own rows.
-- model: no Verilog-A model (no events, compiled with OpenVAF, parameters from block runs at each corner); `make model` fails.
-- faults: the two planted circuit faults (one moving a figure of the model, one start-up slip) are not built; the layout fault is in signoff/analog.toml.
+- Every cell is drawn.
+- The mc record holds the trim bench at tt over 0 seeds at none. The corners ss_cold and ff_hot and every other bench have no mismatch run beyond the seeds of their own rows.
 
 ## Runs
 
@@ -207,7 +212,7 @@ Every figure and curve names one of these records. Made by is the make target th
 
 | run | configuration | made by | kind | folder | date | verdict | inputs |
 |---|---|---|---|---|---|---|---|
-| models | `signoff/models.toml` | `make corners` | signoff run | `build/signoff/models` | 2026-12-25 23:29 UTC | OPEN | all 14 as recorded |
-| analog | `signoff/analog.toml` | `make check` | signoff run | `build/signoff/analog` | 2026-12-25 22:42 UTC | PASS | all 13 as recorded |
-| sweeps | `benches/sweeps.toml` | `make sweeps` | signoff sim | `build/signoff/sweeps` | 2026-12-25 22:41 UTC | signoff sim, no verdict | not recorded (signoff sim) |
-| mc | `signoff/models.toml` | `make mc` | signoff sim | `build/signoff/mc` | 2026-12-25 21:36 UTC | signoff sim, no verdict | not recorded (signoff sim) |
+| models | `signoff/models.toml` | `make corners` | signoff run | `build/signoff/models` | 2026-12-26 01:10 UTC | OPEN | all 18 as recorded |
+| analog | `signoff/analog.toml` | `make check` | signoff run | `build/signoff/analog` | 2026-12-26 01:09 UTC | PASS | all 22 as recorded |
+| sweeps | `benches/sweeps.toml` | `make sweeps` | signoff sim | `build/signoff/sweeps` | 2026-12-26 01:15 UTC | signoff sim, no verdict | not recorded (signoff sim) |
+| mc | `signoff/models.toml` | `make mc` | signoff sim | `build/signoff/mc` | 2026-12-26 01:28 UTC | signoff sim, no verdict | not recorded (signoff sim) |
