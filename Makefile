@@ -58,8 +58,9 @@ trim: netlist
 	if [ -n "$$missed" ]; then echo "make trim: missed or failed at:$$missed (see signoff/pending)"; exit 1; fi
 
 # the filter time constant at the ends of its spread in silicon (design review
-# R8): the deglitch resistor scaled by 0.87 and 1.18, the timing benches at
-# every corner; results in build/signoff/tau_*, recorded in the design review
+# R8): the deglitch resistor scaled by 0.87 and 1.18 in the deglitch schematic,
+# which these runs simulate in place of its layout, the timing benches at every
+# corner; results in build/signoff/tau_*, recorded in doc/crossings.md
 TAU_SCALES := 0.87 1.18
 TAU_BENCHES := step noise dip
 
@@ -68,8 +69,8 @@ tau: netlist
 	  mkdir -p build/netlist_tau_$$scale; cp build/netlist/*.spice build/netlist_tau_$$scale/; \
 	  $(PYTHON) benches/scale_filter.py build/netlist/monrail_deglitch.spice $$scale \
 	    > build/netlist_tau_$$scale/monrail_deglitch.spice || exit 1; \
-	  signoff sim $(CONFIG) $(TAU_BENCHES) -D netlist=build/netlist_tau_$$scale --samples 0 \
-	    --out build/signoff/tau_$$scale || missed="$$missed $$scale"; done; \
+	  signoff sim $(CONFIG) $(TAU_BENCHES) -D netlist=build/netlist_tau_$$scale -D deglitch_layout= \
+	    --samples 0 --out build/signoff/tau_$$scale $(JOBS) || missed="$$missed $$scale"; done; \
 	if [ -n "$$missed" ]; then echo "make tau: rows missed with the filter resistor scaled by:$$missed"; exit 1; fi
 
 # the drawn core: one Magic script a cell, each run in a folder of its own
