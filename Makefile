@@ -64,7 +64,7 @@ trim: netlist
 TAU_SCALES := 0.87 1.18
 TAU_BENCHES := step noise dip
 
-tau: netlist
+tau: netlist layout
 	@missed=""; for scale in $(TAU_SCALES); do \
 	  mkdir -p build/netlist_tau_$$scale; cp build/netlist/*.spice build/netlist_tau_$$scale/; \
 	  $(PYTHON) benches/scale_filter.py build/netlist/monrail_deglitch.spice $$scale \
