@@ -93,9 +93,9 @@ the planted faults are those of ``signoff run`` on both configurations.
      - Rows must hold over that range.
      - ``make tau``: step, noise and dip at every corner with the filter
        resistor scaled by 0.87 and 1.18, outside CI; the figures are in
-       ``doc/crossings.md`` and were taken with RF at L = 88 µm, before it
-       was shortened to L = 70 µm (row ``filter_tau`` of the drawn deglitch
-       cell: 0.215 to 0.356 µs), and have not been run since.
+       ``doc/crossings.md`` (RF at L = 70 µm; the step at ss_cold takes
+       1.95 µs at × 1.18). Row ``filter_tau`` of the drawn deglitch cell:
+       0.215 to 0.356 µs.
    * - R9
      - minor
      - The trim reaches 1.54 V only from 1.375 to 1.750 V.

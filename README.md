@@ -151,7 +151,7 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
 | `make mc` | the trim bench over 100 fixed seeds at tt, at −40, 27 and 85 °C, with a summary of the misses (outside CI) |
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
-| `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18 (outside CI) |
+| `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18, the deglitch cell on its scaled schematic and the others extracted (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
 | `make layout` | draws the five cells with their Magic scripts and runs DRC |
 | `make pictures` | redraws `layout/*.png` from the GDS with KLayout's Python module (`PYTHON_EXE`); `PICTURES` narrows the list |

@@ -5,23 +5,25 @@
 `make tau` runs the step, noise and dip benches at the three corners of the
 specification with the deglitch resistor scaled by 0.87 and 1.18, the spread
 of res_xhigh_po over temperature that its model hides (design review R8).
-The reference, comparator and divider are extracted from their layouts, the
-deglitch and output cells are schematic. Run of 2026-12-25 on the circuit of
-the commit that added the layouts.
+The deglitch cell is simulated from its schematic with RF scaled (L = 70 µm
+times the factor), and the other four cells are extracted from their layouts.
+Run of 2026-12-26 (`make tau JOBS="-j 2"`, out folders build/signoff/tau_0.87
+and build/signoff/tau_1.18).
 
 | figure | limit | R × 0.87: tt / ss_cold / ff_hot | R × 1.18: tt / ss_cold / ff_hot |
 |---|---|---|---|
-| assert_time (µs) | ≤ 2 | 1.26 / 1.88 / 0.82 | 1.34 / 2.00 / 0.89 |
-| noise_immunity (V) | ≥ 0 | 0.799 / 0.815 / 0.792 | 0.799 / 0.815 / 0.792 |
-| dip_assert (µs, project) | ≤ 2 | 2.09 / 7.07 / 1.70 | 2.19 / 7.07 / 1.75 |
-| dip_hold (mV, project) | ≥ 0 | 44.9 / 55.5 / 38.1 | 45.5 / 55.8 / 37.8 |
+| assert_time (µs) | ≤ 2 | 1.25 / 1.89 / 0.81 | 1.28 / 1.95 / 0.85 |
+| noise_immunity (V) | ≥ 0 | 0.802 / 0.816 / 0.797 | 0.802 / 0.816 / 0.797 |
+| dip_assert (µs, project) | ≤ 2 | 2.08 / 2.89 / 1.68 | 2.10 / 2.94 / 1.70 |
+| dip_hold (mV, project) | ≥ 0 | 44.5 / 54.9 / 38.0 | 44.6 / 55.0 / 37.7 |
 
-The step row holds at both scales, at ss_cold with 1.998 µs against 2 µs
-with the resistor at × 1.18, which leaves no margin. The dip row is missed
-at both scales as it is unscaled, and stays in the pending list. The local
-ripple of the noise bench at ss_cold is 112 mV, close to the bench's
-100 mV precondition, because the n-well under the divider's trim units adds
-about 2 pF from VDD to VSS.
+The step row holds at both scales, at ss_cold with 1.95 µs against 2 µs
+with the resistor at × 1.18. The dip row is missed at both scales as it is
+unscaled, and stays in the pending list, so the target exits with an error.
+The local ripple of the noise bench at ss_cold is 111 mV, close to the
+bench's 100 mV precondition, because the n-well under the divider's trim
+units adds about 2 pF from VDD to VSS. An earlier run (2026-12-25, RF at
+L = 88 µm) gave 2.00 µs for the step at ss_cold at × 1.18.
 
 ## Crossings of process, temperature, supply and passives
 
