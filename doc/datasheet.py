@@ -850,6 +850,17 @@ def sweep_points(record, row_name, corner):
                   key=lambda value: tuple(level for _, level in value.changes))
 
 
+def corner_curves(record, config, row_name, condition):
+    """One curve a corner of a swept row, against the swept condition."""
+    curves = []
+    for index, corner in enumerate(corner["name"] for corner in config.corners):
+        points = sweep_points(record, row_name, corner)
+        if points:
+            curves.append((corner, colour(corner, index), "o-", [value.condition(condition) for value in points],
+                           [value.value for value in points], None))
+    return curves
+
+
 def temperature_curves(sheet):
     record, config = sheet.runs["sweeps"], sheet.sweeps
     sheet.add("### Thresholds against temperature", "")
@@ -879,12 +890,7 @@ def hysteresis_curves(sheet):
     sheet.add("### Hysteresis against temperature", "")
     if not record.present:
         return not_run(sheet, "hysteresis against temperature", record)
-    curves = []
-    for index, corner in enumerate(corner["name"] for corner in config.corners):
-        points = sweep_points(record, "hysteresis_temp", corner)
-        if points:
-            curves.append((corner, colour(corner, index), "o-", [value.condition("temp") for value in points],
-                           [value.value for value in points], None))
+    curves = corner_curves(record, config, "hysteresis_temp", "temp")
     if not curves:
         return empty(sheet, "hysteresis against temperature", record)
     limits = sheet.models.row("hysteresis")
@@ -924,12 +930,7 @@ def step_curves(sheet):
     sheet.add("### Assertion time against step depth", "")
     if not record.present:
         return not_run(sheet, "assertion time against step depth", record)
-    curves = []
-    for index, corner in enumerate(corner["name"] for corner in config.corners):
-        points = sweep_points(record, "assert_depth", corner)
-        if points:
-            curves.append((corner, colour(corner, index), "o-", [value.condition("step_to") for value in points],
-                           [value.value for value in points], None))
+    curves = corner_curves(record, config, "assert_depth", "step_to")
     if not curves:
         return empty(sheet, "assertion time against step depth", record)
     limit = sheet.models.row("assert_time")
