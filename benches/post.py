@@ -25,20 +25,25 @@ def cycle(folder):
     emit("vth_fall_v", vth_fall)
 
 
-def current(folder):
+def settled_current(folder):
+    """Average supply current of the current deck, and RST_N and VDD at the end."""
     data = read_wrdata(folder / "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"])
-    time = data["time"]
-    if data["v(RST_N)"][-1] < data["v(VDD)"][-1] / 2:
+    amps = measure.average(data["time"], data["i(Vmonitor)"], 150e-6, 200e-6)
+    return amps, data["v(RST_N)"][-1], data["v(VDD)"][-1]
+
+
+def current(folder):
+    amps, rst, vdd = settled_current(folder)
+    if rst < vdd / 2:
         raise measure.MeasureError("monitor not released at 1.8 V")
-    emit("i_vdd_ua", measure.average(time, data["i(Vmonitor)"], 150e-6, 200e-6) * 1e6)
+    emit("i_vdd_ua", amps * 1e6)
 
 
 def supply(folder):
     """Current at any supply level, asserted or released, with the state of RST_N at the end."""
-    data = read_wrdata(folder / "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"])
-    time = data["time"]
-    emit("i_vdd_ua", measure.average(time, data["i(Vmonitor)"], 150e-6, 200e-6) * 1e6)
-    emit("released", float(data["v(RST_N)"][-1] > data["v(VDD)"][-1] / 2))
+    amps, rst, vdd = settled_current(folder)
+    emit("i_vdd_ua", amps * 1e6)
+    emit("released", float(rst > vdd / 2))
 
 
 # design windows of the settled reference
