@@ -21,8 +21,9 @@ Cnext rst_load 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDD) v(RST_N) i(Vmonitor)
-tran 100n 200u
-wrdata current.dat v(VDD) v(RST_N) i(Vmonitor)
+save v(VDD) v(RST_N) i(Vmonitor) v(xdut.vref) v(xdut.pbias) v(xdut.vdiv) v(xdut.cs_out) v(xdut.filt) v(xdut.ready_n)
+* uic: every node starts at 0 V with the supply, so no operating point (and no false one) is solved
+tran 100n 200u uic
+wrdata current.dat v(VDD) v(RST_N) i(Vmonitor) v(xdut.vref) v(xdut.pbias) v(xdut.vdiv) v(xdut.cs_out) v(xdut.filt) v(xdut.ready_n)
 .endc
 .end

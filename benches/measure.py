@@ -121,16 +121,17 @@ def settles_above(time, signal, target, tolerance, vdd, start=0.0):
     return float(vdd[last + 1])
 
 
-def rising_fraction_max(time, vdd, rst, low=0.4, high=0.9):
-    """Highest RST_N / VDD while VDD first rises from `low` to `high`."""
+def fraction_before_release(time, vdd, rst, low=0.4, edge=20e-9):
+    """Highest RST_N / VDD from the first instant with VDD at `low` up to the
+    first release, less `edge` for the release's own rising edge."""
     time, (vdd, rst) = _check(time, vdd, rst)
-    if not 0 < low < high:
-        raise MeasureError("supply window must satisfy 0 < low < high")
-    above = np.flatnonzero(vdd >= high)
+    if low <= 0:
+        raise MeasureError("supply level must be positive")
+    above = np.flatnonzero(vdd >= low)
     if above.size == 0:
-        raise MeasureError(f"VDD never reaches {high} V")
-    rising = np.arange(time.size) < above[0]
-    window = rising & (vdd >= low)
+        raise MeasureError(f"VDD never reaches {low} V")
+    released, _ = release(time, vdd, rst)
+    window = (time >= time[above[0]]) & (time <= released - edge)
     if not np.any(window):
-        raise MeasureError(f"no sample with VDD between {low} and {high} V")
+        raise MeasureError(f"released before VDD reached {low} V")
     return float(np.max(rst[window] / vdd[window]))

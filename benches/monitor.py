@@ -28,6 +28,69 @@ class SimulationError(Exception):
     pass
 
 
+# nets of the hand-written top that every run of the whole monitor saves for the rail check
+TOP_NETS = ["vref", "pbias", "vdiv", "cs_out", "filt", "ready_n"]
+RAIL_MARGIN = 0.5
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word, params=None):
+    """A SPICE number with its scale suffix, or a {name} from the deck's .param lines."""
+    text = word.strip().lower()
+    braced = re.fullmatch(r"\{\s*(\w+)\s*\}", text)
+    if braced:
+        if params is None or braced.group(1) not in params:
+            raise SimulationError(f"source level {word} names no .param of the deck")
+        return params[braced.group(1)]
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text)
+    if not match:
+        raise SimulationError(f"unreadable source level {word!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def highest_source(deck):
+    """Highest level of the deck's independent voltage sources (DC, PWL, PULSE)."""
+    params = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", deck):
+        try:
+            params[name.lower()] = spice_number(value)
+        except SimulationError:
+            continue
+    levels = []
+    for spec in re.findall(r"(?im)^v\S*[ \t]+\S+[ \t]+\S+(.*)$", deck):
+        shaped = re.match(r"(?i)\s*(pwl|pulse)\s*\((.*)\)", spec)
+        if shaped:
+            numbers = [spice_number(word, params) for word in shaped.group(2).replace(",", " ").split()]
+            levels += numbers[1::2] if shaped.group(1).lower() == "pwl" else numbers[:2]
+            continue
+        words = spec.split()
+        if words and words[0].lower() == "dc":
+            words = words[1:]
+        if not words:
+            raise SimulationError(f"voltage source without a level: {spec!r}")
+        levels.append(spice_number(words[0], params))
+    if not levels:
+        raise SimulationError("the deck has no voltage source")
+    return max(levels)
+
+
+def check_rails(data, highest):
+    """Every saved node voltage stays within -0.5 V and the bench's highest
+    source voltage + 0.5 V. A node outside is a false operating point or a
+    broken run, so it fails as a simulation error with the node named. The
+    bound is not the instantaneous VDD: filt sits above VDD after a fast fall."""
+    low, high = -RAIL_MARGIN, highest + RAIL_MARGIN
+    for name, values in data.items():
+        if not name.lower().startswith("v("):
+            continue
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise SimulationError(f"{name} holds no finite sample")
+        if values.min() < low or values.max() > high:
+            worst = values.min() if values.min() < low else values.max()
+            raise SimulationError(f"{name} reaches {worst:.4g} V, outside {low:g} to {high:g} V")
+
+
 def code_bits(code):
     if code not in CODES:
         raise ValueError(f"trim code {code} outside -16..15")
@@ -103,6 +166,13 @@ class Bench:
         return path, data
 
     def simulate(self, name, stimulus, analysis, vectors, temp=None, control=()):
+        """Every transient starts from its sources at 0 V with uic, so no
+        operating point is solved, and a saved node outside the rails fails
+        the run. A monitor instance Xdut also has its top nets saved."""
+        if analysis.startswith("tran") and "uic" not in analysis.split():
+            analysis += " uic"
+        if re.search(r"(?im)^Xdut\b.*\bmonrail$", stimulus):
+            vectors = list(vectors) + [f"v(xdut.{net})" for net in TOP_NETS if f"v(xdut.{net})" not in vectors]
         path, data = self.deck(name, stimulus, analysis, vectors, temp, control)
         if data.exists():
             data.unlink()
@@ -113,7 +183,12 @@ class Bench:
         text = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", text, re.M):
             raise SimulationError(f"ngspice failed on {path.name}, see {log.name}")
-        return read_wrdata(data, vectors)
+        values = read_wrdata(data, vectors)
+        try:
+            check_rails(values, highest_source(path.read_text()))
+        except SimulationError as error:
+            raise SimulationError(f"{path.name}: {error}") from None
+        return values
 
 
 def read_wrdata(path, vectors):
@@ -151,17 +226,17 @@ def trim_pins(code):
     return "\n".join(lines) + "\n"
 
 
-def rst_load(load_supply="VDD"):
-    """RST_N driving a kit inverter and 20 fF of wire."""
-    return (f"Xload RST_N 0 0 {load_supply} {load_supply} rst_load sky130_fd_sc_hd__inv_1\n"
-            + "Cwire RST_N 0 20f\nCnext rst_load 0 5f\n")
+def rst_load(load_supply="VDD", wire=True):
+    """RST_N driving a kit inverter and 20 fF of wire, or the inverter alone."""
+    load = f"Xload RST_N 0 0 {load_supply} {load_supply} rst_load sky130_fd_sc_hd__inv_1\n"
+    return load + "Cwire RST_N 0 20f\nCnext rst_load 0 5f\n" if wire else load
 
 
-def monitor(code, load_supply="VDD"):
+def monitor(code, load_supply="VDD", wire=True):
     """The monitor with its trim code and its RST_N load."""
     return (trim_pins(code)
             + "Xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST_N monrail\n"
-            + rst_load(load_supply))
+            + rst_load(load_supply, wire))
 
 
 def ramp(start, stop, rate):

@@ -7,11 +7,29 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from monitor import SimulationError, emit, note, read_wrdata  # noqa: E402
+from monitor import TOP_NETS, SimulationError, check_rails, emit, highest_source, note, read_wrdata  # noqa: E402
+
+
+def checked_data(folder, name, vectors):
+    """The vectors that a deck wrote, after the rail check against the
+    highest source of the deck as it ran (run.sp)."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise SimulationError(f"the deck {deck} is missing")
+    data = read_wrdata(folder / name, vectors)
+    try:
+        check_rails(data, highest_source(deck.read_text()))
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return data
+
+
+def top_nets(instance):
+    return [f"v({instance}.{net})" for net in TOP_NETS]
 
 
 def cycle(folder):
-    data = read_wrdata(folder / "cycle.dat", ["v(VDD)", "v(RST_N)"])
+    data = checked_data(folder, "cycle.dat", ["v(VDD)", "v(RST_N)"] + top_nets("xdut"))
     time, vdd, rst = data["time"], data["v(VDD)"], data["v(RST_N)"]
     released, _ = measure.release(time, vdd, rst)
     if released > 130e-6:
@@ -27,7 +45,7 @@ def cycle(folder):
 
 def settled_current(folder):
     """Average supply current of the current deck, and RST_N and VDD at the end."""
-    data = read_wrdata(folder / "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"])
+    data = checked_data(folder, "current.dat", ["v(VDD)", "v(RST_N)", "i(Vmonitor)"] + top_nets("xdut"))
     amps = measure.average(data["time"], data["i(Vmonitor)"], 150e-6, 200e-6)
     return amps, data["v(RST_N)"][-1], data["v(VDD)"][-1]
 
@@ -56,7 +74,8 @@ def startup(folder):
     worst = None
     for ramp, ramp_end, vdd_name in (("fast", 100e-6, "v(VDDF)"), ("slow", 10e-3, "v(VDDS)")):
         vectors = [vdd_name, f"v(x{ramp}.vref)", f"v(x{ramp}.xref.rs)"]
-        data = read_wrdata(folder / f"startup_{ramp}.dat", vectors)
+        vectors += [net for net in top_nets(f"x{ramp}") if net not in vectors]
+        data = checked_data(folder, f"startup_{ramp}.dat", vectors)
         time, vdd, vref = data["time"], data[vdd_name], data[f"v(x{ramp}.vref)"]
         loop_current = data[f"v(x{ramp}.xref.rs)"] / BIAS_RESISTOR
         settled = vref[-1]
@@ -72,7 +91,19 @@ def startup(folder):
     emit("vref_ok_vdd_v", worst)
 
 
-BENCHES = {"cycle": cycle, "current": current, "supply": supply, "startup": startup}
+def rails(folder):
+    """The rail check alone, for a block deck that measures in ngspice and
+    writes every node it saves to rails.dat."""
+    path = folder / "rails.dat"
+    if not path.is_file():
+        raise SimulationError(f"no data written: {path.name}")
+    names = path.read_text().split("\n", 1)[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise SimulationError(f"{path.name} has no header of vector names")
+    checked_data(folder, path.name, names[1:])
+
+
+BENCHES = {"cycle": cycle, "current": current, "supply": supply, "startup": startup, "rails": rails}
 
 
 def main():

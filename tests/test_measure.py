@@ -132,32 +132,50 @@ def test_wrdata_reader(tmp_path):
         monitor.read_wrdata(tmp_path / "missing.dat", ["v(a)"])
 
 
-def test_low_supply_fraction_of_a_known_ramp():
-    time = np.linspace(0, 2e-6, 2001)
+def low_supply_ramp():
+    # 0 to 1.8 V in 1 us; RST_N is released at 1.57 V with a 5 ns edge
+    time = np.linspace(0, 2e-6, 20001)
     vdd = np.minimum(1.8, 1.8 * time / 1e-6)
-    # RST_N follows 30 % of VDD up to 0.6 V, then 10 %; after 0.9 V it is released
-    rst = np.where(vdd < 0.6, 0.3 * vdd, 0.1 * vdd)
-    rst[vdd >= 0.9] = vdd[vdd >= 0.9]
-    assert measure.rising_fraction_max(time, vdd, rst) == pytest.approx(0.3, abs=1e-6)
-    # the same ramp whose high fraction comes after 0.6 V
-    late = np.where(vdd < 0.6, 0.1 * vdd, 0.3 * vdd)
-    late[vdd >= 0.9] = vdd[vdd >= 0.9]
-    assert measure.rising_fraction_max(time, vdd, late) == pytest.approx(0.3, abs=1e-6)
+    released = 1.57 / 1.8 * 1e-6
+    edge = np.clip((time - released) / 5e-9 + 0.5, 0, 1)
+    return time, vdd, edge
+
+
+def test_low_supply_fraction_of_a_known_ramp():
+    time, vdd, edge = low_supply_ramp()
+    # RST_N follows 30 % of VDD up to 0.6 V, then 10 % up to the release
+    rst = np.where(vdd < 0.6, 0.3 * vdd, 0.1 * vdd) * (1 - edge) + vdd * edge
+    assert measure.fraction_before_release(time, vdd, rst) == pytest.approx(0.3, abs=1e-3)
+    # the same ramp whose high fraction comes late, from 1.0 to 1.2 V, above 0.9 V
+    late = np.where((vdd > 1.0) & (vdd < 1.2), 0.3 * vdd, 0.1 * vdd) * (1 - edge) + vdd * edge
+    assert measure.fraction_before_release(time, vdd, late) == pytest.approx(0.3, abs=1e-3)
     # below 0.4 V RST_N may follow VDD without counting
-    early = np.where(vdd < 0.39, vdd, 0.05 * vdd)
-    early[vdd >= 0.9] = vdd[vdd >= 0.9]
-    assert measure.rising_fraction_max(time, vdd, early) == pytest.approx(0.05, abs=1e-6)
+    early = np.where(vdd < 0.39, vdd, 0.05 * vdd) * (1 - edge) + vdd * edge
+    assert measure.fraction_before_release(time, vdd, early) == pytest.approx(0.05, abs=1e-3)
+
+
+def test_low_supply_fraction_leaves_out_the_release_edge_only():
+    time, vdd, edge = low_supply_ramp()
+    clean = 0.02 * vdd * (1 - edge) + vdd * edge
+    assert measure.fraction_before_release(time, vdd, clean) == pytest.approx(0.02, abs=1e-3)
+    # a slow creep towards the release, 200 ns long, counts
+    released = 1.57 / 1.8 * 1e-6
+    creep = np.clip((time - released + 200e-9) / 200e-9, 0, 1)
+    crept = np.maximum(clean, 0.45 * vdd * creep * (1 - edge))
+    assert measure.fraction_before_release(time, vdd, crept) > 0.4
 
 
 def test_low_supply_fraction_needs_the_window():
     time = np.linspace(0, 1e-6, 101)
-    low = 0.8 * time / 1e-6
+    ramp = 1.8 * time / 1e-6
     with pytest.raises(measure.MeasureError):
-        measure.rising_fraction_max(time, low, 0.1 * low)
+        measure.fraction_before_release(time, 0.3 * ramp, 0.01 * ramp)
     with pytest.raises(measure.MeasureError):
-        measure.rising_fraction_max(time, low, np.full(50, 0.1))
+        measure.fraction_before_release(time, ramp, np.zeros_like(ramp))
     with pytest.raises(measure.MeasureError):
-        measure.rising_fraction_max(time, low + 1.0, 0.1 * low, low=0.9, high=0.4)
+        measure.fraction_before_release(time, ramp, np.full(50, 0.1))
+    with pytest.raises(measure.MeasureError):
+        measure.fraction_before_release(time, ramp, ramp, low=0.0)
 
 
 def test_low_supply_worst_of_both_ramps():

@@ -17,9 +17,11 @@ def write_current(folder, level, amps, released):
     rst = vdd if released else np.zeros_like(vdd)
     # 1 uA of ripple at 20 kHz averages out over the 150 to 200 us window
     current = amps + 1e-6 * np.sin(2 * np.pi * 2e4 * time)
-    lines = [" time v(VDD) v(RST_N) i(Vmonitor)"]
-    lines += [f" {t:.9e} {v:.6e} {r:.6e} {i:.6e}" for t, v, r, i in zip(time, vdd, rst, current)]
+    others = post.top_nets("xdut")
+    lines = [" time v(VDD) v(RST_N) i(Vmonitor) " + " ".join(others)]
+    lines += [f" {t:.9e} {v:.6e} {r:.6e} {i:.6e}" + " 0.4" * len(others) for t, v, r, i in zip(time, vdd, rst, current)]
     (folder / "current.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(f"monrail current case\nVsupply a 0 PWL(0 0 100u {level})\n")
 
 
 def figures(text):
