@@ -55,11 +55,11 @@ def reference(bench, temp):
 
 
 def comparator(bench, ratio_guess):
-    """Trip points of vdiv - vref on a ramp of +8 to -8 mV and back at the
+    """Trip points of vdiv - vref on a ramp of +16 to -16 mV and back at the
     rate that a 1 mV/us supply ramp gives at the divider tap, with the
     reference as bias and the deglitch cell as load. Also the rise time
     constant of filt, which the comparator's pull-up sets."""
-    swing = 8e-3
+    swing = 16e-3
     rate = ratio_guess * SLOW
     turn = 60e-6 + 2 * swing / rate
     end = turn + 2 * swing / rate
@@ -69,7 +69,7 @@ def comparator(bench, ratio_guess):
                 + "Xdgl cs_out filt ready_n VDD 0 monrail_deglitch\n"
                 + "Efollow follow 0 vref 0 1\n"
                 + f"Vdifference vdiv_source follow PWL(0 {swing} 60u {swing} {turn:.9g} {-swing} {end:.9g} {swing})\n"
-                + "Rdivider vdiv_source vdiv 300k\n"
+                + "Rdivider vdiv_source vdiv 600k\n"
                 + "Cdivider vdiv 0 20f\n")
     data = bench.simulate("comparator", stimulus, f"tran 0.2u {end:.9g}",
                           ["v(VDD)", "v(vdiv)", "v(vref)", "v(cs_out)", "v(filt)"])

@@ -31,7 +31,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDF) v(xfast.vref) v(xfast.xref.rs) v(VDDS) v(xslow.vref) v(xslow.xref.rs) v(xfast.pbias) v(xfast.vdiv) v(xfast.cs_out) v(xfast.filt) v(xfast.ready_n) v(xslow.pbias) v(xslow.vdiv) v(xslow.cs_out) v(xslow.filt) v(xslow.ready_n)
-
 * uic: every node starts at 0 V with the supply, so no operating point (and no false one) is solved
 
 * the 100 us ramp in steps of 50 ns: the loop starts and vref settles within a
