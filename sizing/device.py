@@ -60,10 +60,18 @@ def model_rows(model, corner="tt", params=None):
     return rows
 
 
-def parameters(model, length, corner="tt", params=None):
-    """(ispec_square in A, delta_w in um, delta_l in um) of a model at length L in um."""
+def parameters(model, length, corner="tt", params=None, stack=False):
+    """(ispec_square in A, delta_w in um, delta_l in um) of a model at length L in um.
+
+    A stack of devices in series may be longer than the longest model; it takes
+    the values of the longest extracted length, where I_spec_square has stopped
+    changing with L.
+    """
     rows = model_rows(model, corner, params)
     lengths = [row["length"] for row in rows]
+    if stack and length > lengths[-1]:
+        check_row(rows[-1])
+        return rows[-1]["ispec_square"], rows[-1]["delta_w"], rows[-1]["delta_l"]
     if not lengths[0] <= length <= lengths[-1]:
         raise ValueError(f"L = {length:g} um of {model} is outside the extracted "
                          f"{lengths[0]:g} to {lengths[-1]:g} um")
@@ -95,20 +103,20 @@ def span_deviation(model, length, corner="tt", params=None):
     return max(row["span_deviation"] for row in rows[lower:upper + 1])
 
 
-def size(model, L, ID, IC, corner="tt", params=None, fingers=1):
+def size(model, L, ID, IC, corner="tt", params=None, fingers=1, stack=False):
     """Drawn width in um of a device of drawn length L (um) biased at ID (A) and IC."""
     if not (L > 0 and ID > 0 and IC > 0 and fingers >= 1):
         raise ValueError(f"L, ID, IC and nf must be positive, got {L}, {ID}, {IC}, {fingers}")
-    ispec_square, delta_w, delta_l = parameters(model, L, corner, params)
+    ispec_square, delta_w, delta_l = parameters(model, L, corner, params, stack)
     weff = ID / (IC * ispec_square) * (L + delta_l)
     return weff - fingers * delta_w
 
 
-def inversion_coefficient(model, L, W, ID, corner="tt", params=None, fingers=1):
+def inversion_coefficient(model, L, W, ID, corner="tt", params=None, fingers=1, stack=False):
     """IC of a device of drawn W and L (um) with nf fingers carrying ID (A)."""
     if not (L > 0 and W > 0 and ID > 0 and fingers >= 1):
         raise ValueError(f"L, W, ID and nf must be positive, got {L}, {W}, {ID}, {fingers}")
-    ispec_square, delta_w, delta_l = parameters(model, L, corner, params)
+    ispec_square, delta_w, delta_l = parameters(model, L, corner, params, stack)
     weff = W + fingers * delta_w
     if weff <= 0:
         raise ValueError(f"W = {W:g} um with {fingers} fingers leaves no effective width")

@@ -14,7 +14,8 @@ A design table is TOML with one [[transistor]] per device:
 
 A unit of a stack of equal devices in series, drains to sources with one
 gate, takes series = N (the number of units, 1 if omitted): its id and ic are
-those of the stack, whose length is N times the drawn L of each unit.
+those of the stack, whose length is N times the drawn L of each unit. A stack
+longer than the longest extracted length takes that length's I_spec_square.
 
 A device that is never biased in saturation has kind = "switch" (a triode
 switch, or a start-up device that is off in operation) or kind = "logic" (a
@@ -143,12 +144,13 @@ def compare(row, drawn, corner, params):
         return None
 
     length = row["l"] * row["series"]
+    stack = row["series"] > 1
     try:
         row["w_sized"] = device.size(row["model"], length, row["id"], row["ic"], corner,
-                                     params, drawn.total_fingers)
+                                     params, drawn.total_fingers, stack)
         row["ic_drawn"] = device.inversion_coefficient(row["model"], length, drawn.total_width,
                                                        row["id"], corner, params,
-                                                       drawn.total_fingers)
+                                                       drawn.total_fingers, stack)
     except (KeyError, ValueError) as error:
         return f"{row['cell']} {row['device']}: {error}"
     gap = row["w_drawn"] / row["w_sized"] - 1

@@ -317,6 +317,18 @@ def test_inversion_coefficient_of_drawn_width(tmp_path, model, length, width, fi
                                         fingers=fingers) == pytest.approx(ic, rel=1e-4)
 
 
+def test_size_of_long_stack(tmp_path):
+    params = write_params(tmp_path)
+    # a 3 um stack of lvt units, past the longest extracted 1 um: I_spec_square of
+    # 1 um, so 500 nA / (1 * 0.5 uA) * 2.98 um + 0.04 um
+    assert device.size("nfet_01v8_lvt", 3.0, 500e-9, 1.0, params=params,
+                       stack=True) == pytest.approx(3.02)
+    assert device.inversion_coefficient("nfet_01v8_lvt", 3.0, 3.02, 500e-9, params=params,
+                                        stack=True) == pytest.approx(1.0)
+    with pytest.raises(ValueError, match="outside"):
+        device.size("nfet_01v8_lvt", 3.0, 500e-9, 1.0, params=params)
+
+
 def test_size_refuses(tmp_path):
     params = write_params(tmp_path)
     with pytest.raises(ValueError, match="outside"):
