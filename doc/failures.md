@@ -354,3 +354,36 @@ configurations now set `rshunt=1e12` (1 TΩ from every node to ground),
 with which the same deck runs clean; it moves the trimmed falling threshold
 at tt by 0.56 mV (1.5445 to 1.5451 V, `signoff sim signoff/models.toml trim
 --corner tt --samples 0`), about the size of the search's own step.
+
+## The latch was read before it snapped at ff 85 °C
+
+With vref at 0.42 V and the loads first drawn near IC 20, the cross device
+sat in triode at a trip, and outa crept from 0.25 to 0.4 V before the latch
+snapped. A common-source device of high gain read that creep as a decision,
+and the input hysteresis at ff_hot fell to 5.6 to 5.9 mV (window 6.2 to
+12.7 mV). The loads now run at IC 16 to 17 (two W 2.9 L 11 devices in
+series), so the cross device stays saturated up to the flip.
+
+## A common-source device copied from the loads was too slow
+
+A common-source device at the loads' current density (the same L, N times
+the width) turned on only once outa reached the loads' on level, which
+doubled the comparator's answer to the overdrive step (0.97 to 1.1 µs at
+ss_cold, block bench). MCS is now W 6 L 1, which sinks 30 to 50 µA with outa
+high at 1.40 V against the 3.9 µA that the filter needs, and under 0.5 nA in
+the good state.
+
+## Wiring of outa and outb slowed the extracted comparator
+
+The first drawing of the larger loads put 26 fF of wire on each of outa and
+outb and 8 fF between them. During the overdrive step the loads are in weak
+inversion, so this wiring set the slew, and the extracted answer grew by 75
+to 80 ns, to 550 ns at ss_cold with eight tail units. The loads now have one
+gate contact each, on the channel side (about 6 ns back), and the tail has
+ten units: 480 ns at ss_cold, extracted.
+
+## Tcl integer division placed the load risers off their strips
+
+`L 11` in the comparator's layout script made `11 / 2` evaluate to 5, so the
+risers of the load devices landed beside their strips and LVS failed. Lengths
+that are halved are now written as reals (11.0).
