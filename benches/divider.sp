@@ -6,8 +6,12 @@ vsupply supply 0 1.54
 rsupply supply vdd 10
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vdiv monrail_divider
 
-* gate of the comparator input device, pfet_01v8 W=8 L=0.25
-cgate vdiv 0 20f
+* next stage: side A of the comparator's input pair, body on VDD, tail fed with
+* 1 uA, drains held near 0.6 V by the loads
+itail vdd tail 1u
+xpair1 drain vdiv tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair2 drain vdiv tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+vdrain drain 0 0.6
 
 * trim pins from a register output
 vtrim0 drive0 0 0

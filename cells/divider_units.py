@@ -12,8 +12,14 @@ DRIVER_L = 0.5
 SWITCHES = {0: (48, 8), 1: (24, 4), 2: (12, 2), 3: (6, 1), 4: (3, 1)}
 # segments from VDD down
 ORDER = [0, 1, 2, 4, 3]
-UPPER_UNITS = 100
-LOWER_UNITS = 11
+# lower leg at code 00000 in thirds of a fixed unit; the upper leg takes the rest of the
+# 128 units, so the trim step stays as it is
+LOWER_THIRDS = 103
+STRING_THIRDS = 3 * 128
+# tap compensation, W and L of the MIM from VDD and of the MIM to VSS; a retune of the lower leg
+# by a few thirds leaves them as they are
+CAP_TOP = (13.25, 13.25)
+CAP_BOTTOM = (22, 22)
 ROW_UNITS = 16
 PITCH = 100
 
@@ -46,6 +52,13 @@ class Sheet:
         self.label(x, y + 30, bottom, 1)
         self.label(x - 20, y, body)
 
+    def cap(self, x, y, top, bottom, size):
+        width, length = size
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+                          f"{{name={self.name('C')} W={width} L={length} MF=1 model=cap_mim_m3_1 spiceprefix=X}}")
+        self.label(x, y - 30, top, 1)
+        self.label(x, y + 30, bottom, 1)
+
     def mos(self, kind, x, y, width, length, drain, gate, source, body, fingers=1):
         name = self.name("M")
         self.lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 "
@@ -66,14 +79,49 @@ class Sheet:
             row, column = divmod(index, ROW_UNITS)
             self.unit(x + column * PITCH, y + row * 200, nets[index], nets[index + 1], size, body)
 
-    def parallel(self, x, y, top, bottom, count):
-        for index in range(count):
+    def third(self, x, y, top, bottom):
+        for index in range(3):
             self.unit(x + index * PITCH, y, top, bottom)
 
     def two_thirds(self, x, y, top, bottom, middle):
         self.unit(x, y, top, bottom)
         self.unit(x + PITCH, y, top, middle)
         self.unit(x + 2 * PITCH, y, middle, bottom)
+
+    def leg(self, y, top, bottom, thirds, prefix, fraction_first):
+        """Whole units in series with the fraction of a unit, first or last; returns the next free y."""
+        whole, part = divmod(thirds, 3)
+        rows = -(-whole // ROW_UNITS)
+        pieces = ["unit"] * whole
+        if part:
+            pieces.insert(0 if fraction_first else whole, part)
+        nets = [top] + [f"{prefix}{index}" for index in range(1, len(pieces))] + [bottom]
+        units_y = y + 200 if part and fraction_first else y
+        fraction_y = y if fraction_first else y + 200 * rows
+        placed = 0
+        for index, piece in enumerate(pieces):
+            upper, lower = nets[index], nets[index + 1]
+            if piece == "unit":
+                row, column = divmod(placed, ROW_UNITS)
+                self.unit(column * PITCH, units_y + row * 200, upper, lower)
+                placed += 1
+            elif piece == 1:
+                self.third(0, fraction_y, upper, lower)
+            else:
+                self.two_thirds(0, fraction_y, upper, lower, f"{prefix}m")
+        return y + 200 * (rows + (part > 0))
+
+
+def units(thirds):
+    whole, part = divmod(thirds, 3)
+    return f"{whole}" + ["", " 1/3", " 2/3"][part]
+
+
+def describe(thirds, fraction_first):
+    whole, part = divmod(thirds, 3)
+    fraction = ["", "a third of a unit (three in parallel)", "two thirds of a unit (one unit beside two)"][part]
+    pieces = [f"{whole} units", fraction] if not fraction_first else [fraction, f"{whole} units"]
+    return ", then ".join(piece for piece in pieces if piece)
 
 
 def schematic():
@@ -116,13 +164,25 @@ def schematic():
                "stay small, and L 16 keeps the distributed RC of the string, and the assertion delay, short", 0, -120)
 
     # fixed legs
-    sheet.series(0, 2000, "t5", f"u{UPPER_UNITS}", UPPER_UNITS, "u")
-    sheet.two_thirds(0, 3400, f"u{UPPER_UNITS}", "vdiv", f"u{UPPER_UNITS + 1}")
-    sheet.parallel(0, 3800, "vdiv", f"l{LOWER_UNITS}", 3)
-    sheet.series(0, 4000, f"l{LOWER_UNITS}", "VSS", LOWER_UNITS, "l")
-    sheet.text(f"upper leg: {UPPER_UNITS} units and two thirds of a unit (one unit beside two)", 0, 1860)
-    sheet.text(f"lower leg: a third of a unit (three in parallel) and {LOWER_UNITS} units,\n"
-               f"{LOWER_UNITS} 1/3 of 128 units at code 00000 puts the untrimmed threshold near 1.55 V", 0, 3640)
+    upper = STRING_THIRDS - 3 * 16 - LOWER_THIRDS
+    ratio = LOWER_THIRDS / STRING_THIRDS
+    end = sheet.leg(2000, "t5", "vdiv", upper, "u", True)
+    sheet.leg(end + 200, "vdiv", "VSS", LOWER_THIRDS, "l", False)
+
+    # tap compensation, top plates on vdiv
+    sheet.cap(-400, 3000, "vdiv", "VDD", CAP_TOP)
+    sheet.cap(-200, 3000, "vdiv", "VSS", CAP_BOTTOM)
+    top, bottom = ((width + 0.15) * (length + 0.15) for width, length in (CAP_TOP, CAP_BOTTOM))
+    sheet.text(f"compensation: the MIM from VDD over the MIM to VSS is {top / bottom:.3f}, the lower leg over\n"
+               f"the upper at code 00000 ({LOWER_THIRDS / (STRING_THIRDS - LOWER_THIRDS):.3f}), so the tap follows a supply step at once.\n"
+               "About 1 pF, they outweigh the string's own capacitance to the substrate, which alone\n"
+               "gives a 0.25 us lag at the tap, and the input pair's, which couples vdiv to VDD\n"
+               "through its n-well and tail and alone pulls vdiv 2.4 times too far on a step.\n"
+               "The trim moves the upper leg by -17 to +16 %, so the match is exact at code 00000 only", -700, 2760)
+    sheet.text(f"upper leg from t5: {describe(upper, True)}", 0, 1860)
+    sheet.text(f"lower leg from vdiv: {describe(LOWER_THIRDS, False)}\n"
+               f"{units(LOWER_THIRDS)} of {STRING_THIRDS // 3} units at code 00000, a ratio of {ratio:.4f}:\n"
+               f"the untrimmed threshold is near 1.55 V for vref = {1.55 * ratio:.3f} V", 0, end + 60)
     return "\n".join(sheet.lines) + "\n"
 
 

@@ -30,8 +30,9 @@ def run_deck(cell, folder):
     cells = [index for index, line in enumerate(lines) if line.strip() == CELL_INCLUDE]
     assert len(models) == 1 and len(cells) == 1, "the deck must load the models and the cell once each"
 
-    # the stand-ins hold no kit device, and leaving out the models saves seconds a run
-    lines[models[0]] = "* models left out"
+    # the stand-ins hold no kit device, and leaving out the models saves seconds a run; the
+    # input pair of the load gets a stand-in of its own
+    lines[models[0]] = f".include {CASES / 'pair_device.spice'}"
     lines[cells[0]] = f".include {cell}"
     deck = folder / "divider.sp"
     deck.write_text("\n".join(lines) + "\n")
