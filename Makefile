@@ -82,6 +82,9 @@ ANALOG := signoff/analog.toml
 layout: $(DRAWN:%=build/layout/%.gds)
 	signoff run $(ANALOG) --only drc --out build/signoff/layout
 
+# the divider's script reads its leg lengths from the schematic generator
+build/layout/monrail_divider.gds: cells/divider_units.py
+
 build/layout/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 </dev/null

@@ -5,6 +5,8 @@
 #   y 147-152  tap tracks VDD t1..t5 (metal3)                           | drivers, nfet row y 150
 #   y 1-145    trim array, 2 rows x 18 columns of res_xhigh_po          | fixed array, 7 rows x 19
 #              W 5.73 L 66.9 in an n-well tied to VDD                   | columns of W 1.41 L 16
+#   y 61-86    C1 (MIM from VDD) over the right end of the trim array   | C2 (MIM to VSS) above
+#                                                                       | the vdiv heads
 #
 # matching
 #   the 31 trim units sit in 16 active columns, two units a column joined in the middle.
@@ -15,8 +17,12 @@
 #   the unit under bit 0 (column 8, lower row) is a dummy.
 #   dummies: one column at each end of the trim array, two units each, and one column at each
 #   end of every fixed row, all shorted to the rail of their ring (VDD in the trim array, VSS in
-#   the fixed array). the last two slots of the bottom fixed row are dummies too.
-#   fixed units run as a serpentine: t5, 100 units, two thirds of a unit, vdiv, a third, 11 units.
+#   the fixed array). the slots left over at the end of the bottom fixed row are dummies too.
+#   fixed units run as a serpentine of 17 slots a row: t5, the fraction of the upper leg,
+#   its whole units, vdiv, the whole units of the lower leg, its fraction, VSS. the lengths
+#   come from cells/divider_units.py, so a retune of the lower leg needs no edit here.
+#   the MIMs keep their metal3 bottom plates (VDD, VSS) towards the resistors and carry vdiv
+#   on metal4 above them.
 
 source [file join [file dirname [file normalize [info script]]] wires.tcl]
 # metal1 over a guard ring side, with an mcon every 1.5 um
@@ -31,12 +37,22 @@ proc ring_side {x1 y1 x2 y2} {
     }
 }
 
-proc place {cell x y name} {
+proc place {cell x y name {orientation ""}} {
     global cells
     if {[lsearch $cells $cell] < 0} { lappend cells $cell }
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
     identify $name
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 load monrail_divider
@@ -161,35 +177,183 @@ vwire metal2 [fx 1] 151.5 [fhead 0 top]
 via2 [fx 1] 151.5
 via1 [fx 1] [fhead 0 top]
 
-# upper leg t5, u1..u100, then u101 and vdiv, as a serpentine
-for {set q 0} {$q <= 101} {incr q} {
-    set row [expr {$q / 17}]
-    set position [expr {$q % 17}]
-    set column [fcol $row $position]
-    if {$position < 16} {
-        fjoin $row [expr {$position % 2 == 0 ? "bottom" : "top"}] $column [fcol $row [expr {$position + 1}]]
-    } else {
-        rect metal1 [expr {[fx $column] - 0.655}] [expr {[fy [expr {$row + 1}]] + 7.945}] [expr {[fx $column] + 0.655}] [expr {[fy $row] - 7.945}]
+# leg lengths in thirds of a unit, as the schematic generator has them
+set generator [file join [file dirname [file normalize [info script]]] .. cells divider_units.py]
+set handle [open $generator]
+set generator_text [read $handle]
+close $handle
+regexp -line {^LOWER_THIRDS = ([0-9]+)} $generator_text -> lower_thirds
+regexp -line {^STRING_THIRDS = 3 \* ([0-9]+)} $generator_text -> string_units
+set upper_thirds [expr {3 * $string_units - 3 * 16 - $lower_thirds}]
+
+# serpentine slots: slot q is row q / 17, position q % 17, and holds the nets of its top
+# and bottom heads. the chain enters each row at the top of its first slot.
+proc opposite {side} { return [expr {$side eq "top" ? "bottom" : "top"}] }
+set slots [dict create]
+set links {}
+set q 0
+set side top
+set fresh 0
+
+proc begin_piece {size} {
+    global q side
+    if {$q % 17 == 0} { set side top }
+    if {$q % 17 + $size > 17} { error "a fraction of a unit would straddle two rows at slot $q" }
+}
+
+proc net_after {} {
+    global fresh
+    incr fresh
+    return "n$fresh"
+}
+
+proc unit {in out} {
+    global slots q side
+    begin_piece 1
+    dict set slots $q $side $in
+    dict set slots $q [opposite $side] $out
+    incr q
+    set side [opposite $side]
+}
+
+# three units in parallel
+proc third {in out} {
+    global slots q side
+    begin_piece 3
+    for {set k 0} {$k < 3} {incr k} {
+        dict set slots [expr {$q + $k}] $side $in
+        dict set slots [expr {$q + $k}] [opposite $side] $out
+    }
+    incr q 3
+    set side [opposite $side]
+}
+
+# one unit beside two in series; the single unit's far head reaches the output on metal2
+proc two_thirds {in out} {
+    global slots q side links
+    begin_piece 3
+    set middle [net_after]
+    set far [opposite $side]
+    dict set slots $q $side $in
+    dict set slots $q $far $out
+    dict set slots [expr {$q + 1}] $side $in
+    dict set slots [expr {$q + 1}] $far $middle
+    dict set slots [expr {$q + 2}] $far $middle
+    dict set slots [expr {$q + 2}] $side $out
+    lappend links [list $q $far [expr {$q + 2}] $side]
+    incr q 3
+}
+
+proc fraction {thirds in out} {
+    if {$thirds == 1} { third $in $out } elseif {$thirds == 2} { two_thirds $in $out }
+}
+
+# upper leg: the fraction first, then the whole units down to vdiv
+set net t5
+if {$upper_thirds % 3} {
+    set next [net_after]
+    fraction [expr {$upper_thirds % 3}] $net $next
+    set net $next
+}
+for {set k 1} {$k <= $upper_thirds / 3} {incr k} {
+    set next [expr {$k == $upper_thirds / 3 ? "vdiv" : [net_after]}]
+    unit $net $next
+    set net $next
+}
+
+# lower leg: the whole units from vdiv, then the fraction into VSS
+for {set k 1} {$k <= $lower_thirds / 3} {incr k} {
+    set next [expr {$k == $lower_thirds / 3 && $lower_thirds % 3 == 0 ? "VSS" : [net_after]}]
+    unit $net $next
+    set net $next
+}
+fraction [expr {$lower_thirds % 3}] $net VSS
+
+# spare slots at the end of the last row, both heads on VSS
+if {$q > 119} { error "the legs need $q slots, the array holds 119" }
+for {} {$q < 119} {incr q} {
+    dict set slots $q top VSS
+    dict set slots $q bottom VSS
+}
+
+proc slot_net {row column side} {
+    global slots
+    if {$column == 0 || $column == 18} { return VSS }
+    set position [expr {$row % 2 == 0 ? $column - 1 : 17 - $column}]
+    return [dict get $slots [expr {17 * $row + $position}] $side]
+}
+
+# heads joined along each row wherever neighbours share a net, the end dummies on VSS
+for {set row 0} {$row < 7} {incr row} {
+    foreach side {top bottom} {
+        set from 0
+        for {set column 1} {$column <= 19} {incr column} {
+            if {$column == 19 || [slot_net $row $column $side] ne [slot_net $row $from $side]} {
+                set net [slot_net $row $from $side]
+                if {$column - 1 > $from} { fjoin $row $side $from [expr {$column - 1}] }
+                if {$net eq "vdiv"} {
+                    set vdiv_x [expr {([fx $from] + [fx [expr {$column - 1}]]) / 2.0}]
+                    set vdiv_y [fhead $row $side]
+                }
+                set from $column
+            }
+        }
     }
 }
 
-# bottom fixed row: unit beside the two (u100 to vdiv), three in parallel (vdiv to l11), l1..l10
-# vdiv
-fjoin 6 top 1 4
-# l11
-fjoin 6 bottom 2 5
-for {set m 1} {$m <= 10} {incr m} {
-    fjoin 6 [expr {$m % 2 == 1 ? "top" : "bottom"}] [expr {4 + $m}] [expr {5 + $m}]
+# row ends: the last unit of a row into the first of the next, on metal1 from a bottom
+# head, on metal2 over the unit from a top head
+for {set row 0} {$row < 6} {incr row} {
+    set column [fcol $row 16]
+    set arriving [slot_net [expr {$row + 1}] $column top]
+    if {[slot_net $row $column bottom] eq $arriving} {
+        rect metal1 [expr {[fx $column] - 0.655}] [expr {[fy [expr {$row + 1}]] + 7.945}] [expr {[fx $column] + 0.655}] [expr {[fy $row] - 7.945}]
+    } elseif {[slot_net $row $column top] eq $arriving} {
+        via1 [fx $column] [fhead $row top]
+        vwire metal2 [fx $column] [fhead $row top] [fhead [expr {$row + 1}] top]
+        via1 [fx $column] [fhead [expr {$row + 1}] top]
+    } else {
+        error "row $row does not end on the net that starts row [expr {$row + 1}]"
+    }
 }
-# VSS end of the lower leg and the two spare slots
-fjoin 6 top 15 18
-fjoin 6 bottom 16 18
 
-# u100, from the single unit back to the serpentine
-via1 [fx 1] [fhead 6 bottom]
-vwire metal2 [fx 1] [fhead 6 bottom] [fhead 5 bottom]
-hwire metal2 [fhead 5 bottom] [fx 1] [fx 2]
-via1 [fx 2] [fhead 5 bottom]
+# the far head of each single unit beside two, on metal2 along its own head row and up
+# the third unit to the output
+foreach link $links {
+    lassign $link from from_side to to_side
+    set row [expr {$from / 17}]
+    set x1 [fx [fcol $row [expr {$from % 17}]]]
+    set x2 [fx [fcol $row [expr {$to % 17}]]]
+    via1 $x1 [fhead $row $from_side]
+    hwire metal2 [fhead $row $from_side] $x1 $x2
+    vwire metal2 $x2 [fhead $row $from_side] [fhead $row $to_side]
+    via1 $x2 [fhead $row $to_side]
+}
+
+# tap compensation: the MIM to VSS over the fixed array just above the vdiv via stack,
+# the MIM from VDD over the end of the trim array beside it; top plates on vdiv
+set bottom_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22 m 1]
+set top_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 13.25 l 13.25 m 1]
+set cap_y [expr {$vdiv_y + 13.5}]
+set bottom_cap_x 135.1
+set top_cap_x 103.0
+place $bottom_cap $bottom_cap_x $cap_y XC2
+place $top_cap $top_cap_x $cap_y XC1 h
+
+# vdiv: via stack from the fixed heads to metal4, up into the MIM to VSS, across to the other
+via1 $vdiv_x $vdiv_y
+via2 $vdiv_x $vdiv_y
+via3 $vdiv_x $vdiv_y
+vwire metal4 $vdiv_x $vdiv_y [expr {$cap_y - 10.0}] 0.3
+hwire metal4 $cap_y [expr {$top_cap_x + 6.5}] [expr {$bottom_cap_x - 10.5}] 0.3
+
+# VSS plate to the fixed array's end dummy column, VDD plate to the trim array's
+rect metal3 [expr {$bottom_cap_x + 11.5}] [expr {$cap_y - 0.5}] 152.9 [expr {$cap_y + 0.5}]
+via2 152.5 $cap_y
+via1 152.5 $cap_y
+rect metal3 [expr {$top_cap_x + 7.0}] [expr {$cap_y - 0.5}] 112.2 [expr {$cap_y + 0.5}]
+via2 111.8 $cap_y
+via1 111.8 $cap_y
 
 # trim switches: name, finger width, fingers, centre x, centre y, gate track
 set gate_y {g0 163.0 g1 163.9 g2 164.8 g3 165.7 g4 166.6}
@@ -345,7 +509,7 @@ box 23.5um 160.83um 23.5um 160.83um
 label VDD FreeSans 0.1um 0 0 0 c metal1
 box 124.0um 147.0um 124.0um 147.0um
 label VSS FreeSans 0.1um 0 0 0 c metal1
-box [expr {[fx 2]}]um [expr {[fy 6] + 9.0}]um [expr {[fx 2]}]um [expr {[fy 6] + 9.0}]um
+box ${vdiv_x}um ${vdiv_y}um ${vdiv_x}um ${vdiv_y}um
 label vdiv FreeSans 0.1um 0 0 0 c metal1
 
 select top cell
