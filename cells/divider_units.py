@@ -177,7 +177,7 @@ def schematic():
                f"the upper at code 00000 ({LOWER_THIRDS / (STRING_THIRDS - LOWER_THIRDS):.3f}), so the tap follows a supply step at once.\n"
                "About 1 pF, they outweigh the string's own capacitance to the substrate, which alone\n"
                "gives a 0.25 us lag at the tap, and the input pair's, which couples vdiv to VDD\n"
-               "through its n-well and tail and alone pulls vdiv 2.4 times too far on a step.\n"
+               "through its n-well and tail and alone moves vdiv 2.4 times its change in a 10 ns step.\n"
                "The trim moves the upper leg by -17 to +16 %, so the match is exact at code 00000 only", -700, 2760)
     sheet.text(f"upper leg from t5: {describe(upper, True)}", 0, 1860)
     sheet.text(f"lower leg from vdiv: {describe(LOWER_THIRDS, False)}\n"

@@ -761,7 +761,7 @@ T {compensation: the MIM from VDD over the MIM to VSS is 0.366, the lower leg ov
 the upper at code 00000 (0.367), so the tap follows a supply step at once.
 About 1 pF, they outweigh the string's own capacitance to the substrate, which alone
 gives a 0.25 us lag at the tap, and the input pair's, which couples vdiv to VDD
-through its n-well and tail and alone pulls vdiv 2.4 times too far on a step.
+through its n-well and tail and alone moves vdiv 2.4 times its change in a 10 ns step.
 The trim moves the upper leg by -17 to +16 %, so the match is exact at code 00000 only} -700 2760 0 0 0.2 0.2 {}
 T {upper leg from t5: two thirds of a unit (one unit beside two), then 77 units} 0 1860 0 0 0.2 0.2 {}
 T {lower leg from vdiv: 34 units, then a third of a unit (three in parallel)

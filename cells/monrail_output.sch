@@ -63,11 +63,12 @@ C {lab_pin.sym} 1120 120 0 1 {name=l33 lab=RST_N}
 C {lab_pin.sym} 1080 150 0 0 {name=l34 lab=sout}
 C {lab_pin.sym} 1120 180 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1120 150 0 1 {name=l36 lab=VSS}
-T {lvt, holds RST_N low from VDD 0.45 V at ss -40 C, where M8 needs 0.65 V.
+T {lvt on sout: RST_N under 0.2 of VDD from 0.41 V at tt on a 1 us ramp, 0.51 V with M8 alone.
+At ss -40 C sout lags VDD and it gains only 40 to 50 mV on M8, so C1 holds the fast ramps.
 L 0.5: at L 0.15 the lvt threshold is about 60 mV higher, a tenth of the current at 0.4 V} 1160 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 150 0 0 {name=C1 W=3.7 L=3.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 1 {name=l37 lab=RST_N}
 C {lab_pin.sym} 1400 180 0 1 {name=l38 lab=VSS}
 T {30 fF against about 2 fF from RST_N to VDD (M7's drain, the next stage's PMOS gate).
-Below 0.45 V at ss -40 C no device conducts on a fast ramp, so this
-divider keeps RST_N under 0.1 of VDD there} 1460 130 0 0 0.2 0.2 {}
+At ss -40 C nothing conducts enough to hold RST_N down below 0.5 to 0.6 V on a 1 to 10 us
+ramp, so this divider keeps it under 0.1 of VDD there} 1460 130 0 0 0.2 0.2 {}
