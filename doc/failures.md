@@ -387,3 +387,54 @@ ten units: 480 ns at ss_cold, extracted.
 `L 11` in the comparator's layout script made `11 / 2` evaluate to 5, so the
 risers of the load devices landed beside their strips and LVS failed. Lengths
 that are halved are now written as reals (11.0).
+
+## The pair's capacitance moved vdiv ahead of VDD
+
+With the raised ratio the divider's tap resistance is about 0.6 MΩ, and the
+string alone lagged a supply step by 0.25 µs. The comparator pair's gate
+capacitance does not load vdiv to ground: through the n-well and the tail it
+couples vdiv to VDD, so with the pair alone vdiv moved 2.4 times its final
+change within the step. A capacitive divider of MIM capacitors in the ratio
+of the legs (359 fF from VDD to vdiv, 981 fF from vdiv to VSS) now swamps
+both, and vdiv covers 63 % of a step in 4 to 6 ns at the four extreme codes.
+The compensation is exact at code 00000 only, and after the power-up ramp its
+residual at the extreme codes decays over about 1.6 µs, so the step bench
+waits 14 µs before its step.
+
+## The divider step bench ran for eight minutes
+
+A 2 ns maximum time step over 25 µs with four divider strings took 7 min 50 s
+a corner. The bench now uses a 10 ns maximum step and a shorter timeline,
+about one minute a corner.
+
+## MIM capacitors too close to the vdiv via stack
+
+The first placement of the compensation capacitors broke capm.11 (1.34 µm
+from a MIM to unrelated metal3). They now sit 13.5 µm above the heads of the
+vdiv units.
+
+## RST_N rose with VDD at ss −40 °C even with a low-VT pull-down
+
+With one kit inverter as the only load, a low-VT pull-down M9 (nfet_01v8_lvt)
+gated by the Schmitt trigger's output still let RST_N reach 0.54 of VDD at
+0.4 V on a 1 µs ramp at ss −40 °C. The Schmitt output itself lags VDD there
+(0.57 to 0.86 of VDD at 0.4 V), and below about 0.5 V no device conducts the
+few nA that the ramp couples onto RST_N. A separate gate node with a 200 fF
+MIM and a W 8 L 1 pull-down still reached 0.50. RST_N now has a 30 fF MIM to
+VSS inside the cell, which sets the capacitive ratio below the devices' reach,
+and M9 (W 1 L 0.5) takes over from about 0.4 V at tt and 0.6 V at ss −40 °C.
+The highest RST_N / VDD from 0.4 V is 0.09 at ss_cold on the extracted cell.
+
+## The low-supply bench divided by zero at t = 0
+
+RST_N / VDD is undefined at the first time point, where both are 0 V, and the
+measure failed. The ratio now adds 1 nV to VDD.
+
+## Mismatch draws reshuffled by the new divider devices
+
+On the schematic, seed 8 of the ten-seed trim-step row gave 0.800 to 0.807 %
+after the compensation MIMs and the pair devices of the bench were added,
+because ngspice draws the mismatch of every device in netlist order. The trim
+units and switches are unchanged, removing the added devices restored the
+old draws, and the extracted divider, on which the row runs, passes every
+seed at every corner (0.783 to 0.799 %).
