@@ -47,7 +47,7 @@ def supply(folder):
 
 
 # design windows of the settled reference
-VREF_WINDOW = (0.13, 0.25)
+VREF_WINDOW = (0.38, 0.46)
 LOOP_CURRENT_WINDOW = (100e-9, 400e-9)
 BIAS_RESISTOR = 294e3
 

@@ -107,27 +107,36 @@ C {lab_pin.sym} -500 160 0 0 {name=l64 lab=VSS}
 T {294 kOhm in four segments; res_high_po keeps its
 temperature coefficient in simulation} -960 220 0 0 0.2 0.2 {}
 T {cascode bias} 900 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -320 0 0 {name=MPB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -320 0 0 {name=MPB W=0.84 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -350 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 880 -320 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 920 -290 0 1 {name=l67 lab=ncas}
 C {lab_pin.sym} 920 -320 0 1 {name=l68 lab=VDD}
-T {IC 0.7, 21 nA, a tenth of the unit; L 2 to reach it
-at W 0.42} 940 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MNB1 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {IC 0.75, 46 nA, a fifth of the unit; L 2 to reach it
+at W 0.84. Twice the first value, so that ncas recovers
+within the output's settling after a supply step} 940 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MNB1 W=0.84 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l69 lab=ncas}
 C {lab_pin.sym} 880 -200 0 0 {name=l70 lab=ncas}
 C {lab_pin.sym} 920 -170 0 1 {name=l71 lab=nd1}
 C {lab_pin.sym} 920 -200 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -80 0 0 {name=MNB2 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -80 0 0 {name=MNB2 W=0.84 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -110 0 1 {name=l73 lab=nd1}
 C {lab_pin.sym} 880 -80 0 0 {name=l74 lab=nd1}
 C {lab_pin.sym} 920 -50 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 920 -80 0 1 {name=l76 lab=VSS}
-T {IC 0.46, two diodes, L 4 for a high VGS at 21 nA:
+T {IC 0.47, two diodes, L 4 for a high VGS at 46 nA:
 ncas near 1.0 V (0.91 to 1.08 V over the corners),
-so MN4 keeps about 0.4 V of VDS and MNC2 its
+so the followers keep their VDS and MNC2 its
 headroom at VDD = 1.3 V} 940 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 160 0 0 {name=MN19 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l990 lab=VSS}
+C {lab_pin.sym} 880 160 0 0 {name=l991 lab=ncas}
+C {lab_pin.sym} 920 190 0 1 {name=l992 lab=VSS}
+C {lab_pin.sym} 920 160 0 1 {name=l993 lab=VSS}
+T {0.13 pF on ncas, the gate of the output cascode
+MNC5: with MPB at 46 nA it keeps n5 up after a supply
+step} 940 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -320 0 0 {name=MPB3 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -350 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1380 -320 0 0 {name=l78 lab=pcas}
@@ -203,75 +212,6 @@ C {lab_pin.sym} 3120 -350 0 1 {name=l426 lab=VSS}
 C {lab_pin.sym} 3120 -380 0 1 {name=l427 lab=VSS}
 T {switch; drains vref during the kick, because the
 pair's gate capacitance lifts it with VDD while the loop is off} 3140 -430 0 0 0.2 0.2 {}
-T {threshold-difference pair, MN1 is its standard-VT
-side} 0 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 600 0 0 {name=MN4a W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -940 570 0 1 {name=l121 lab=n4}
-C {lab_pin.sym} -980 600 0 0 {name=l122 lab=nb}
-C {lab_pin.sym} -940 630 0 1 {name=l123 lab=vref}
-C {lab_pin.sym} -940 600 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 600 0 0 {name=MN4b W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -780 570 0 1 {name=l125 lab=n4}
-C {lab_pin.sym} -820 600 0 0 {name=l126 lab=nb}
-C {lab_pin.sym} -780 630 0 1 {name=l127 lab=vref}
-C {lab_pin.sym} -780 600 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 600 0 0 {name=MN4c W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -620 570 0 1 {name=l129 lab=n4}
-C {lab_pin.sym} -660 600 0 0 {name=l130 lab=nb}
-C {lab_pin.sym} -620 630 0 1 {name=l131 lab=vref}
-C {lab_pin.sym} -620 600 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 600 0 0 {name=MN4d W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -460 570 0 1 {name=l133 lab=n4}
-C {lab_pin.sym} -500 600 0 0 {name=l134 lab=nb}
-C {lab_pin.sym} -460 630 0 1 {name=l135 lab=vref}
-C {lab_pin.sym} -460 600 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 600 0 0 {name=MN4e W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -300 570 0 1 {name=l137 lab=n4}
-C {lab_pin.sym} -340 600 0 0 {name=l138 lab=nb}
-C {lab_pin.sym} -300 630 0 1 {name=l139 lab=vref}
-C {lab_pin.sym} -300 600 0 1 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 600 0 0 {name=MN4f W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -140 570 0 1 {name=l141 lab=n4}
-C {lab_pin.sym} -180 600 0 0 {name=l142 lab=nb}
-C {lab_pin.sym} -140 630 0 1 {name=l143 lab=vref}
-C {lab_pin.sym} -140 600 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN4g W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l145 lab=n4}
-C {lab_pin.sym} -20 600 0 0 {name=l146 lab=nb}
-C {lab_pin.sym} 20 630 0 1 {name=l147 lab=vref}
-C {lab_pin.sym} 20 600 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 600 0 0 {name=MN4h W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 570 0 1 {name=l149 lab=n4}
-C {lab_pin.sym} 140 600 0 0 {name=l150 lab=nb}
-C {lab_pin.sym} 180 630 0 1 {name=l151 lab=vref}
-C {lab_pin.sym} 180 600 0 1 {name=l152 lab=VSS}
-T {IC 0.055, 23 nA each; eight low-VT followers against
-MN1 at 3.5 times its current density. L 3 and W 2.7
-set vref to 0.142 V with the PTAT term cancelling
-the drift of the VT difference: 0.19 mV from -40 to
-85 C at tt, 0.33 mV at ss, 0.94 mV at ff (schematic,
-reference alone at 1.8 V)} -960 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MNC4 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 380 480 0 0 {name=l154 lab=ncas}
-C {lab_pin.sym} 420 510 0 1 {name=l155 lab=n4}
-C {lab_pin.sym} 420 480 0 1 {name=l156 lab=VSS}
-T {cascode, IC 0.04, 184 nA; takes the drain of the
-followers off VDD, whose barrier lowering moved vref
-by about 7 mV/V; L 1, it sets no current} 440 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MN5 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l157 lab=vref}
-C {lab_pin.sym} 380 800 0 0 {name=l158 lab=nb}
-C {lab_pin.sym} 420 830 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 420 800 0 1 {name=l160 lab=VSS}
-T {IC 0.09, 184 nA, loop unit, sinks the follower
-current} 440 840 0 0 0.2 0.2 {}
-T {line sensitivity of vref from VDD = 1.30 to 1.98 V,
-schematic, reference alone on a slow supply ramp:
-0.16, 0.20 and 0.15 mV/V at tt, ss -40 C and ff 85 C
-with MP1 and MPC1 replaced by an ideal copy of MP2;
-0.34, 0.36 and 0.32 mV/V with the real devices
-(reference block testbench)} -960 760 0 0 0.2 0.2 {}
 T {ready detector: the replica current against a
 quarter of a loop unit} 2000 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MP5 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -286,9 +226,11 @@ C {lab_pin.sym} 2020 690 0 1 {name=l165 lab=rt}
 C {lab_pin.sym} 1980 720 0 0 {name=l166 lab=vref}
 C {lab_pin.sym} 2020 750 0 1 {name=l167 lab=rd}
 C {lab_pin.sym} 2020 720 0 1 {name=l168 lab=VDD}
-T {IC 1.1, 216 nA; an input device of the pair at vref,
-the same L 8 and current density as the pair (W 16
-for 325 nA there), so it starves when the pair does} 2040 700 0 0 0.2 0.2 {}
+T {IC 1.1, 226 nA; an input device of the pair at vref,
+the same L 8 and current density as the pair, so it
+starves when the pair does. A side of the pair is W 16
+with half of N tail units, so W = 16 um x 2 / N: 10.7
+for the three units of today, 6.4 for five, 5.33 for six} 2040 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=MN9a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l169 lab=rd}
 C {lab_pin.sym} 1680 840 0 0 {name=l170 lab=nb}
@@ -382,3 +324,366 @@ C {lab_pin.sym} 2800 970 0 1 {name=l420 lab=ready_n}
 C {lab_pin.sym} 2760 1000 0 0 {name=l421 lab=rd}
 C {lab_pin.sym} 2800 1030 0 1 {name=l422 lab=rn}
 C {lab_pin.sym} 2800 1000 0 1 {name=l423 lab=VSS}
+T {first stage: MN1 is its standard-VT diode} -960 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 600 0 0 {name=MN4a W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -940 570 0 1 {name=l428 lab=n4}
+C {lab_pin.sym} -980 600 0 0 {name=l429 lab=nb}
+C {lab_pin.sym} -940 630 0 1 {name=l430 lab=v1}
+C {lab_pin.sym} -940 600 0 1 {name=l431 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 600 0 0 {name=MN4b W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -780 570 0 1 {name=l432 lab=n4}
+C {lab_pin.sym} -820 600 0 0 {name=l433 lab=nb}
+C {lab_pin.sym} -780 630 0 1 {name=l434 lab=v1}
+C {lab_pin.sym} -780 600 0 1 {name=l435 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 600 0 0 {name=MN4c W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -620 570 0 1 {name=l436 lab=n4}
+C {lab_pin.sym} -660 600 0 0 {name=l437 lab=nb}
+C {lab_pin.sym} -620 630 0 1 {name=l438 lab=v1}
+C {lab_pin.sym} -620 600 0 1 {name=l439 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 600 0 0 {name=MN4d W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -460 570 0 1 {name=l440 lab=n4}
+C {lab_pin.sym} -500 600 0 0 {name=l441 lab=nb}
+C {lab_pin.sym} -460 630 0 1 {name=l442 lab=v1}
+C {lab_pin.sym} -460 600 0 1 {name=l443 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 600 0 0 {name=MN4e W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 570 0 1 {name=l444 lab=n4}
+C {lab_pin.sym} -340 600 0 0 {name=l445 lab=nb}
+C {lab_pin.sym} -300 630 0 1 {name=l446 lab=v1}
+C {lab_pin.sym} -300 600 0 1 {name=l447 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 600 0 0 {name=MN4f W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -140 570 0 1 {name=l448 lab=n4}
+C {lab_pin.sym} -180 600 0 0 {name=l449 lab=nb}
+C {lab_pin.sym} -140 630 0 1 {name=l450 lab=v1}
+C {lab_pin.sym} -140 600 0 1 {name=l451 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN4g W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l452 lab=n4}
+C {lab_pin.sym} -20 600 0 0 {name=l453 lab=nb}
+C {lab_pin.sym} 20 630 0 1 {name=l454 lab=v1}
+C {lab_pin.sym} 20 600 0 1 {name=l455 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 600 0 0 {name=MN4h W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 570 0 1 {name=l456 lab=n4}
+C {lab_pin.sym} 140 600 0 0 {name=l457 lab=nb}
+C {lab_pin.sym} 180 630 0 1 {name=l458 lab=v1}
+C {lab_pin.sym} 180 600 0 1 {name=l459 lab=VSS}
+T {IC 0.012, 18 nA each; eight low-VT followers against
+MN1. W 12 and L 4 set the sum of the three stages at
+0.42 V; long followers have the lower VT, which adds
+to the stage without a PTAT term} -960 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MNC4 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 450 0 1 {name=l460 lab=VDD}
+C {lab_pin.sym} 380 480 0 0 {name=l461 lab=ncas}
+C {lab_pin.sym} 420 510 0 1 {name=l462 lab=n4}
+C {lab_pin.sym} 420 480 0 1 {name=l463 lab=VSS}
+T {cascode, IC 0.039, 194 nA; takes the drains of the first-
+and second-stage followers off VDD, whose barrier lowering
+moved vref by about 7 mV/V; L 1, it sets no current} 440 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MN5 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l464 lab=v1}
+C {lab_pin.sym} 380 800 0 0 {name=l465 lab=nb}
+C {lab_pin.sym} 420 830 0 1 {name=l466 lab=VSS}
+C {lab_pin.sym} 420 800 0 1 {name=l467 lab=VSS}
+T {IC 0.09, 190 nA, loop unit; sinks the first-stage
+followers and the second-stage diode current} 440 840 0 0 0.2 0.2 {}
+T {sink bias} -960 1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1500 0 0 {name=MP7b W=6 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -940 1470 0 1 {name=l468 lab=VDD}
+C {lab_pin.sym} -980 1500 0 0 {name=l469 lab=pbias}
+C {lab_pin.sym} -940 1530 0 1 {name=l470 lab=f7}
+C {lab_pin.sym} -940 1500 0 1 {name=l471 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1620 0 0 {name=MP7a W=6 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -940 1590 0 1 {name=l472 lab=f7}
+C {lab_pin.sym} -980 1620 0 0 {name=l473 lab=pbias}
+C {lab_pin.sym} -940 1650 0 1 {name=l474 lab=c7}
+C {lab_pin.sym} -940 1620 0 1 {name=l475 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1740 0 0 {name=MPC7 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -940 1710 0 1 {name=l476 lab=c7}
+C {lab_pin.sym} -980 1740 0 0 {name=l477 lab=pcas}
+C {lab_pin.sym} -940 1770 0 1 {name=l478 lab=ns}
+C {lab_pin.sym} -940 1740 0 1 {name=l479 lab=VDD}
+T {IC 0.33 as a stack, 25 nA, a pbias copy; two in
+series, L 6 for output resistance and area} -920 1440 0 0 0.2 0.2 {}
+T {cascodes MPC7 to MPC9 on pcas, IC 0.03 to 0.05;
+L 0.5 like MPC1, they set no current} -920 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1500 0 0 {name=MN11a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 1470 0 1 {name=l480 lab=ns}
+C {lab_pin.sym} -580 1500 0 0 {name=l481 lab=ns}
+C {lab_pin.sym} -540 1530 0 1 {name=l482 lab=n11a}
+C {lab_pin.sym} -540 1500 0 1 {name=l483 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1620 0 0 {name=MN11b W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 1590 0 1 {name=l484 lab=n11a}
+C {lab_pin.sym} -580 1620 0 0 {name=l485 lab=ns}
+C {lab_pin.sym} -540 1650 0 1 {name=l486 lab=n11b}
+C {lab_pin.sym} -540 1620 0 1 {name=l487 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1740 0 0 {name=MN11c W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 1710 0 1 {name=l488 lab=n11b}
+C {lab_pin.sym} -580 1740 0 0 {name=l489 lab=ns}
+C {lab_pin.sym} -540 1770 0 1 {name=l490 lab=n11c}
+C {lab_pin.sym} -540 1740 0 1 {name=l491 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -560 1860 0 0 {name=MN11d W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 1830 0 1 {name=l492 lab=n11c}
+C {lab_pin.sym} -580 1860 0 0 {name=l493 lab=ns}
+C {lab_pin.sym} -540 1890 0 1 {name=l494 lab=VSS}
+C {lab_pin.sym} -540 1860 0 1 {name=l495 lab=VSS}
+T {IC 0.048 as a stack, 25 nA; four units in series, so
+that a sink unit on ns carries four times the feed;
+L 2 like MN1} -520 1980 0 0 0.2 0.2 {}
+T {The stages are not self-biased: every feed is a pbias copy and
+every sink a unit on ns, itself fed from pbias, so they start with
+the loop. Sinks on ns rather than nb keep the ratio of feed to sink
+after a supply step, while nb recovers from it over microseconds.} -960 2140 0 0 0.2 0.2 {}
+T {second stage} 200 1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MP8b W=10 L=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l496 lab=VDD}
+C {lab_pin.sym} 180 1500 0 0 {name=l497 lab=pbias}
+C {lab_pin.sym} 220 1530 0 1 {name=l498 lab=f8}
+C {lab_pin.sym} 220 1500 0 1 {name=l499 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1620 0 0 {name=MP8a W=10 L=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1590 0 1 {name=l500 lab=f8}
+C {lab_pin.sym} 180 1620 0 0 {name=l501 lab=pbias}
+C {lab_pin.sym} 220 1650 0 1 {name=l502 lab=c8}
+C {lab_pin.sym} 220 1620 0 1 {name=l503 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1740 0 0 {name=MPC8 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1710 0 1 {name=l504 lab=c8}
+C {lab_pin.sym} 180 1740 0 0 {name=l505 lab=pcas}
+C {lab_pin.sym} 220 1770 0 1 {name=l506 lab=nb2}
+C {lab_pin.sym} 220 1740 0 1 {name=l507 lab=VDD}
+T {IC 0.36 as a stack, 45 nA; feed of the second-stage diodes,
+L 6 like MP7; two fingers} 240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=MN12a W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1870 0 1 {name=l508 lab=nb2}
+C {lab_pin.sym} 180 1900 0 0 {name=l509 lab=nb2}
+C {lab_pin.sym} 220 1930 0 1 {name=l510 lab=v1}
+C {lab_pin.sym} 220 1900 0 1 {name=l511 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1900 0 0 {name=MN12b W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1870 0 1 {name=l512 lab=nb2}
+C {lab_pin.sym} 340 1900 0 0 {name=l513 lab=nb2}
+C {lab_pin.sym} 380 1930 0 1 {name=l514 lab=v1}
+C {lab_pin.sym} 380 1900 0 1 {name=l515 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1900 0 0 {name=MN12c W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1870 0 1 {name=l516 lab=nb2}
+C {lab_pin.sym} 500 1900 0 0 {name=l517 lab=nb2}
+C {lab_pin.sym} 540 1930 0 1 {name=l518 lab=v1}
+C {lab_pin.sym} 540 1900 0 1 {name=l519 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1900 0 0 {name=MN12d W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1870 0 1 {name=l520 lab=nb2}
+C {lab_pin.sym} 660 1900 0 0 {name=l521 lab=nb2}
+C {lab_pin.sym} 700 1930 0 1 {name=l522 lab=v1}
+C {lab_pin.sym} 700 1900 0 1 {name=l523 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1900 0 0 {name=MN12e W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1870 0 1 {name=l524 lab=nb2}
+C {lab_pin.sym} 820 1900 0 0 {name=l525 lab=nb2}
+C {lab_pin.sym} 860 1930 0 1 {name=l526 lab=v1}
+C {lab_pin.sym} 860 1900 0 1 {name=l527 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1900 0 0 {name=MN12f W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1870 0 1 {name=l528 lab=nb2}
+C {lab_pin.sym} 980 1900 0 0 {name=l529 lab=nb2}
+C {lab_pin.sym} 1020 1930 0 1 {name=l530 lab=v1}
+C {lab_pin.sym} 1020 1900 0 1 {name=l531 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1900 0 0 {name=MN12g W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1870 0 1 {name=l532 lab=nb2}
+C {lab_pin.sym} 1140 1900 0 0 {name=l533 lab=nb2}
+C {lab_pin.sym} 1180 1930 0 1 {name=l534 lab=v1}
+C {lab_pin.sym} 1180 1900 0 1 {name=l535 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1900 0 0 {name=MN12h W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 1870 0 1 {name=l536 lab=nb2}
+C {lab_pin.sym} 1300 1900 0 0 {name=l537 lab=nb2}
+C {lab_pin.sym} 1340 1930 0 1 {name=l538 lab=v1}
+C {lab_pin.sym} 1340 1900 0 1 {name=l539 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1900 0 0 {name=MN12i W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 1870 0 1 {name=l540 lab=nb2}
+C {lab_pin.sym} 1460 1900 0 0 {name=l541 lab=nb2}
+C {lab_pin.sym} 1500 1930 0 1 {name=l542 lab=v1}
+C {lab_pin.sym} 1500 1900 0 1 {name=l543 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1900 0 0 {name=MN12j W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1870 0 1 {name=l544 lab=nb2}
+C {lab_pin.sym} 1620 1900 0 0 {name=l545 lab=nb2}
+C {lab_pin.sym} 1660 1930 0 1 {name=l546 lab=v1}
+C {lab_pin.sym} 1660 1900 0 1 {name=l547 lab=VSS}
+T {IC 0.008, 4.5 nA each; standard-VT diodes on v1. W 0.42
+and L 0.6 make the stage's VT difference rise at ss and
+fall at ff, which offsets the other two stages} 200 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2100 0 0 {name=MN13a W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2070 0 1 {name=l548 lab=n4}
+C {lab_pin.sym} 180 2100 0 0 {name=l549 lab=nb2}
+C {lab_pin.sym} 220 2130 0 1 {name=l550 lab=v2}
+C {lab_pin.sym} 220 2100 0 1 {name=l551 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2100 0 0 {name=MN13b W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2070 0 1 {name=l552 lab=n4}
+C {lab_pin.sym} 340 2100 0 0 {name=l553 lab=nb2}
+C {lab_pin.sym} 380 2130 0 1 {name=l554 lab=v2}
+C {lab_pin.sym} 380 2100 0 1 {name=l555 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2100 0 0 {name=MN13c W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 2070 0 1 {name=l556 lab=n4}
+C {lab_pin.sym} 500 2100 0 0 {name=l557 lab=nb2}
+C {lab_pin.sym} 540 2130 0 1 {name=l558 lab=v2}
+C {lab_pin.sym} 540 2100 0 1 {name=l559 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 2100 0 0 {name=MN13d W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 2070 0 1 {name=l560 lab=n4}
+C {lab_pin.sym} 660 2100 0 0 {name=l561 lab=nb2}
+C {lab_pin.sym} 700 2130 0 1 {name=l562 lab=v2}
+C {lab_pin.sym} 700 2100 0 1 {name=l563 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2100 0 0 {name=MN13e W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2070 0 1 {name=l564 lab=n4}
+C {lab_pin.sym} 820 2100 0 0 {name=l565 lab=nb2}
+C {lab_pin.sym} 860 2130 0 1 {name=l566 lab=v2}
+C {lab_pin.sym} 860 2100 0 1 {name=l567 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2100 0 0 {name=MN13f W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l568 lab=n4}
+C {lab_pin.sym} 980 2100 0 0 {name=l569 lab=nb2}
+C {lab_pin.sym} 1020 2130 0 1 {name=l570 lab=v2}
+C {lab_pin.sym} 1020 2100 0 1 {name=l571 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 2100 0 0 {name=MN13g W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 2070 0 1 {name=l572 lab=n4}
+C {lab_pin.sym} 1140 2100 0 0 {name=l573 lab=nb2}
+C {lab_pin.sym} 1180 2130 0 1 {name=l574 lab=v2}
+C {lab_pin.sym} 1180 2100 0 1 {name=l575 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2100 0 0 {name=MN13h W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1340 2070 0 1 {name=l576 lab=n4}
+C {lab_pin.sym} 1300 2100 0 0 {name=l577 lab=nb2}
+C {lab_pin.sym} 1340 2130 0 1 {name=l578 lab=v2}
+C {lab_pin.sym} 1340 2100 0 1 {name=l579 lab=VSS}
+T {IC 0.015, 6 nA each; low-VT followers, drain
+on n4; L 3 like the first stage of old} 200 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2340 0 0 {name=MN14a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2310 0 1 {name=l580 lab=v2}
+C {lab_pin.sym} 180 2340 0 0 {name=l581 lab=ns}
+C {lab_pin.sym} 220 2370 0 1 {name=l582 lab=VSS}
+C {lab_pin.sym} 220 2340 0 1 {name=l583 lab=VSS}
+T {IC 0.04, 89 nA; one unit on
+ns sinks v2} 400 2340 0 0 0.2 0.2 {}
+T {third stage, the output} 2400 1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MP9b W=10 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 1 {name=l584 lab=VDD}
+C {lab_pin.sym} 2380 1500 0 0 {name=l585 lab=pbias}
+C {lab_pin.sym} 2420 1530 0 1 {name=l586 lab=f9}
+C {lab_pin.sym} 2420 1500 0 1 {name=l587 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1620 0 0 {name=MP9a W=10 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1590 0 1 {name=l588 lab=f9}
+C {lab_pin.sym} 2380 1620 0 0 {name=l589 lab=pbias}
+C {lab_pin.sym} 2420 1650 0 1 {name=l590 lab=c9}
+C {lab_pin.sym} 2420 1620 0 1 {name=l591 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1740 0 0 {name=MPC9 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1710 0 1 {name=l592 lab=c9}
+C {lab_pin.sym} 2380 1740 0 0 {name=l593 lab=pcas}
+C {lab_pin.sym} 2420 1770 0 1 {name=l594 lab=nb3}
+C {lab_pin.sym} 2420 1740 0 1 {name=l595 lab=VDD}
+T {IC 0.31 as a stack, 40 nA; feed of the output-stage
+diodes, L 6 like MP7} 2440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1900 0 0 {name=MN15a W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1870 0 1 {name=l596 lab=nb3}
+C {lab_pin.sym} 2380 1900 0 0 {name=l597 lab=nb3}
+C {lab_pin.sym} 2420 1930 0 1 {name=l598 lab=v2}
+C {lab_pin.sym} 2420 1900 0 1 {name=l599 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1900 0 0 {name=MN15b W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1870 0 1 {name=l600 lab=nb3}
+C {lab_pin.sym} 2540 1900 0 0 {name=l601 lab=nb3}
+C {lab_pin.sym} 2580 1930 0 1 {name=l602 lab=v2}
+C {lab_pin.sym} 2580 1900 0 1 {name=l603 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1900 0 0 {name=MN15c W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1870 0 1 {name=l604 lab=nb3}
+C {lab_pin.sym} 2700 1900 0 0 {name=l605 lab=nb3}
+C {lab_pin.sym} 2740 1930 0 1 {name=l606 lab=v2}
+C {lab_pin.sym} 2740 1900 0 1 {name=l607 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1900 0 0 {name=MN15d W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 1870 0 1 {name=l608 lab=nb3}
+C {lab_pin.sym} 2860 1900 0 0 {name=l609 lab=nb3}
+C {lab_pin.sym} 2900 1930 0 1 {name=l610 lab=v2}
+C {lab_pin.sym} 2900 1900 0 1 {name=l611 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1900 0 0 {name=MN15e W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 1870 0 1 {name=l612 lab=nb3}
+C {lab_pin.sym} 3020 1900 0 0 {name=l613 lab=nb3}
+C {lab_pin.sym} 3060 1930 0 1 {name=l614 lab=v2}
+C {lab_pin.sym} 3060 1900 0 1 {name=l615 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1900 0 0 {name=MN15f W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1870 0 1 {name=l616 lab=nb3}
+C {lab_pin.sym} 3180 1900 0 0 {name=l617 lab=nb3}
+C {lab_pin.sym} 3220 1930 0 1 {name=l618 lab=v2}
+C {lab_pin.sym} 3220 1900 0 1 {name=l619 lab=VSS}
+T {IC 0.033, 7 nA each; standard-VT diodes
+on v2, narrow like MN12a..j; L 2} 2400 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2100 0 0 {name=MN16a W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l620 lab=n5}
+C {lab_pin.sym} 2380 2100 0 0 {name=l621 lab=nb3}
+C {lab_pin.sym} 2420 2130 0 1 {name=l622 lab=vref}
+C {lab_pin.sym} 2420 2100 0 1 {name=l623 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 2100 0 0 {name=MN16b W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2580 2070 0 1 {name=l624 lab=n5}
+C {lab_pin.sym} 2540 2100 0 0 {name=l625 lab=nb3}
+C {lab_pin.sym} 2580 2130 0 1 {name=l626 lab=vref}
+C {lab_pin.sym} 2580 2100 0 1 {name=l627 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 2100 0 0 {name=MN16c W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2740 2070 0 1 {name=l628 lab=n5}
+C {lab_pin.sym} 2700 2100 0 0 {name=l629 lab=nb3}
+C {lab_pin.sym} 2740 2130 0 1 {name=l630 lab=vref}
+C {lab_pin.sym} 2740 2100 0 1 {name=l631 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 2100 0 0 {name=MN16d W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2900 2070 0 1 {name=l632 lab=n5}
+C {lab_pin.sym} 2860 2100 0 0 {name=l633 lab=nb3}
+C {lab_pin.sym} 2900 2130 0 1 {name=l634 lab=vref}
+C {lab_pin.sym} 2900 2100 0 1 {name=l635 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 2100 0 0 {name=MN16e W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3060 2070 0 1 {name=l636 lab=n5}
+C {lab_pin.sym} 3020 2100 0 0 {name=l637 lab=nb3}
+C {lab_pin.sym} 3060 2130 0 1 {name=l638 lab=vref}
+C {lab_pin.sym} 3060 2100 0 1 {name=l639 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2100 0 0 {name=MN16f W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 2070 0 1 {name=l640 lab=n5}
+C {lab_pin.sym} 3180 2100 0 0 {name=l641 lab=nb3}
+C {lab_pin.sym} 3220 2130 0 1 {name=l642 lab=vref}
+C {lab_pin.sym} 3220 2100 0 1 {name=l643 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 2100 0 0 {name=MN16g W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3380 2070 0 1 {name=l644 lab=n5}
+C {lab_pin.sym} 3340 2100 0 0 {name=l645 lab=nb3}
+C {lab_pin.sym} 3380 2130 0 1 {name=l646 lab=vref}
+C {lab_pin.sym} 3380 2100 0 1 {name=l647 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 2100 0 0 {name=MN16h W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3540 2070 0 1 {name=l648 lab=n5}
+C {lab_pin.sym} 3500 2100 0 0 {name=l649 lab=nb3}
+C {lab_pin.sym} 3540 2130 0 1 {name=l650 lab=vref}
+C {lab_pin.sym} 3540 2100 0 1 {name=l651 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2100 0 0 {name=MN16i W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3700 2070 0 1 {name=l652 lab=n5}
+C {lab_pin.sym} 3660 2100 0 0 {name=l653 lab=nb3}
+C {lab_pin.sym} 3700 2130 0 1 {name=l654 lab=vref}
+C {lab_pin.sym} 3700 2100 0 1 {name=l655 lab=VSS}
+T {IC 0.018, 30 nA each; the output followers,
+vref = 0.42 V. L 1 keeps their gate small: its
+capacitance carries a kick of vref into nb3} 2400 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 1740 0 0 {name=MNC5 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 1710 0 1 {name=l656 lab=VDD}
+C {lab_pin.sym} 4180 1740 0 0 {name=l657 lab=ncas}
+C {lab_pin.sym} 4220 1770 0 1 {name=l658 lab=n5}
+C {lab_pin.sym} 4220 1740 0 1 {name=l659 lab=VSS}
+T {cascode of the output, IC 0.009, 270 nA;
+the output current stays off n4; L 0.5,
+it sets no current} 4240 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 2100 0 0 {name=MN17a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 2070 0 1 {name=l660 lab=vref}
+C {lab_pin.sym} 4780 2100 0 0 {name=l661 lab=ns}
+C {lab_pin.sym} 4820 2130 0 1 {name=l662 lab=VSS}
+C {lab_pin.sym} 4820 2100 0 1 {name=l663 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 2100 0 0 {name=MN17b W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 2070 0 1 {name=l664 lab=vref}
+C {lab_pin.sym} 4940 2100 0 0 {name=l665 lab=ns}
+C {lab_pin.sym} 4980 2130 0 1 {name=l666 lab=VSS}
+C {lab_pin.sym} 4980 2100 0 1 {name=l667 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 2100 0 0 {name=MN17c W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 2070 0 1 {name=l668 lab=vref}
+C {lab_pin.sym} 5100 2100 0 0 {name=l669 lab=ns}
+C {lab_pin.sym} 5140 2130 0 1 {name=l670 lab=VSS}
+C {lab_pin.sym} 5140 2100 0 1 {name=l671 lab=VSS}
+T {IC 0.042, 90 nA each; three units on ns set
+the output current, which sets how fast vref
+recovers from a supply step; L 2 like MN11a..d} 4840 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 1900 0 0 {name=MN18 W=5 L=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 1870 0 1 {name=l672 lab=VSS}
+C {lab_pin.sym} 4180 1900 0 0 {name=l673 lab=nb3}
+C {lab_pin.sym} 4220 1930 0 1 {name=l674 lab=VSS}
+C {lab_pin.sym} 4220 1900 0 1 {name=l675 lab=VSS}
+T {0.21 pF holds nb3 against that kick.
+More slows nb3 at power-up: with 0.3 pF
+vref still lay below 0.27 VDD when
+ready_n fell} 4240 1940 0 0 0.2 0.2 {}
+T {line sensitivity of vref from VDD = 1.30 to 1.98 V, schematic, reference
+alone on a slow supply ramp: 1.18, 1.17 and 1.33 mV/V at tt, ss -40 C and
+ff 85 C (reference block testbench)} -960 2400 0 0 0.2 0.2 {}

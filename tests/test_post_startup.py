@@ -12,10 +12,10 @@ from monitor import SimulationError  # noqa: E402
 
 
 def write_ramp(folder, ramp, settle_at, ramp_end, hold):
-    # vref far off until VDD reaches settle_at, then at 0.142 V; loop current 170 nA
+    # vref far off until VDD reaches settle_at, then at 0.42 V; loop current 170 nA
     time = np.linspace(0, ramp_end + hold, 4001)
     vdd = np.minimum(time / ramp_end, 1.0) * 1.8
-    vref = np.where(vdd < settle_at, 0.9 * vdd, 0.142)
+    vref = np.where(vdd < settle_at, 0.9 * vdd, 0.42)
     rs = np.full_like(time, 170e-9 * post.BIAS_RESISTOR)
     vdd_name = "v(VDDF)" if ramp == "fast" else "v(VDDS)"
     lines = [f"time {vdd_name} v(x{ramp}.vref) v(x{ramp}.xref.rs)"]
