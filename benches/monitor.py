@@ -74,6 +74,25 @@ def highest_source(deck):
     return max(levels)
 
 
+# ngspice can jump to a false solution of the res_xhigh_po body within one time step,
+# where its voltage coefficient turns the resistance negative at hundreds of volts; a
+# deck that lands there is run again with a smaller largest step
+RETRY_STEP_FRACTIONS = (10, 40)
+
+
+def smaller_steps(analysis):
+    """The transient as given, then with its largest time step at a tenth and a
+    fortieth of the print step."""
+    yield analysis
+    words = analysis.split()
+    if words[0] != "tran" or len(words) < 3:
+        return
+    step = spice_number(words[1])
+    rest = " uic" if "uic" in words else ""
+    for fraction in RETRY_STEP_FRACTIONS:
+        yield f"tran {words[1]} {words[2]} 0 {step / fraction:.3g}{rest}"
+
+
 def check_rails(data, highest):
     """Every saved node voltage stays within -0.5 V and the bench's highest
     source voltage + 0.5 V. A node outside is a false operating point or a
@@ -173,22 +192,25 @@ class Bench:
             analysis += " uic"
         if re.search(r"(?im)^Xdut\b.*\bmonrail$", stimulus):
             vectors = list(vectors) + [f"v(xdut.{net})" for net in TOP_NETS if f"v(xdut.{net})" not in vectors]
-        path, data = self.deck(name, stimulus, analysis, vectors, temp, control)
-        if data.exists():
-            data.unlink()
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", text, re.M):
-            raise SimulationError(f"ngspice failed on {path.name}, see {log.name}")
-        values = read_wrdata(data, vectors)
-        try:
-            check_rails(values, highest_source(path.read_text()))
-        except SimulationError as error:
-            raise SimulationError(f"{path.name}: {error}") from None
-        return values
+        for attempt, analysis in enumerate(smaller_steps(analysis)):
+            path, data = self.deck(name, stimulus, analysis, vectors, temp, control)
+            if data.exists():
+                data.unlink()
+            log = self.folder / f"{name}.log"
+            with open(log, "w") as stream:
+                result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
+                                        stdout=stream, stderr=subprocess.STDOUT)
+            text = log.read_text(errors="replace")
+            if result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", text, re.M):
+                raise SimulationError(f"ngspice failed on {path.name}, see {log.name}")
+            values = read_wrdata(data, vectors)
+            try:
+                check_rails(values, highest_source(path.read_text()))
+                return values
+            except SimulationError as error:
+                failure = f"{path.name}: {error}"
+                note(f"{failure} ({analysis}); a false solution of the simulator")
+        raise SimulationError(failure)
 
 
 def read_wrdata(path, vectors):

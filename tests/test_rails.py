@@ -125,3 +125,10 @@ def test_rails_of_a_block_deck_reads_every_vector_it_wrote(tmp_path):
     (tmp_path / "rails.dat").write_text("0 0 0 0\n1e-6 1 1 1\n2e-6 1 1 1\n")
     with pytest.raises(monitor.SimulationError, match="no header"):
         post.rails(tmp_path)
+
+
+def test_smaller_steps_keep_the_transient_and_shrink_its_largest_step():
+    steps = list(monitor.smaller_steps("tran 0.5u 3.42e-4 uic"))
+    assert steps == ["tran 0.5u 3.42e-4 uic", "tran 0.5u 3.42e-4 0 5e-08 uic", "tran 0.5u 3.42e-4 0 1.25e-08 uic"]
+    assert list(monitor.smaller_steps("tran 20n 46u"))[1] == "tran 20n 46u 0 2e-09"
+    assert list(monitor.smaller_steps("op")) == ["op"]
