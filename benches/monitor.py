@@ -49,7 +49,7 @@ def spice_number(word, params=None):
 
 
 def highest_source(deck):
-    """Highest level of the deck's independent voltage sources (DC, PWL, PULSE)."""
+    """Highest level of the deck's independent voltage sources to ground (DC, PWL, PULSE)."""
     params = {}
     for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", deck):
         try:
@@ -57,7 +57,10 @@ def highest_source(deck):
         except SimulationError:
             continue
     levels = []
-    for spec in re.findall(r"(?im)^v\S*[ \t]+\S+[ \t]+\S+(.*)$", deck):
+    for negative, spec in re.findall(r"(?im)^v\S*[ \t]+\S+[ \t]+(\S+)(.*)$", deck):
+        # a floating source sets a difference, not a level
+        if negative.lower() not in ("0", "gnd", "vss"):
+            continue
         shaped = re.match(r"(?i)\s*(pwl|pulse)\s*\((.*)\)", spec)
         if shaped:
             numbers = [spice_number(word, params) for word in shaped.group(2).replace(",", " ").split()]

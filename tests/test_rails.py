@@ -132,3 +132,10 @@ def test_smaller_steps_keep_the_transient_and_shrink_its_largest_step():
     assert steps == ["tran 0.5u 3.42e-4 uic", "tran 0.5u 3.42e-4 0 5e-08 uic", "tran 0.5u 3.42e-4 0 1.25e-08 uic"]
     assert list(monitor.smaller_steps("tran 20n 46u"))[1] == "tran 20n 46u 0 2e-09"
     assert list(monitor.smaller_steps("op")) == ["op"]
+
+
+def test_floating_sources_set_no_level():
+    deck = ".param vdd=1.8\nVsupply vdd 0 PWL(0 0 20u {vdd})\nVdifference vdiv vref PWL(0 25m 40u {above})\n"
+    assert monitor.highest_source(deck) == pytest.approx(1.8)
+    with pytest.raises(monitor.SimulationError, match="no voltage source"):
+        monitor.highest_source("Vdifference vdiv vref PWL(0 25m 40u 3)\n")

@@ -45,6 +45,11 @@ set num_threads=1
 save vdd cs_out vdiv vref vmeasure#branch check_ramp check_out check_step
 tran 20n 440u 0 100n
 
+* every saved circuit node within the rails, checked by post.py rails
+set wr_singlescale
+set wr_vecnames
+wrdata rails.dat v(vdd) v(cs_out) v(vdiv) v(vref)
+
 let failed = 0
 let dv = v(vdiv) - v(vref)
 let margin = v(cs_out) - 0.5*v(vdd)

@@ -41,6 +41,11 @@ set num_threads=1
 save vdd cs_out filt ready_n check_drive check
 tran 1n 40u 0 5n
 
+* every saved circuit node within the rails, checked by post.py rails
+set wr_singlescale
+set wr_vecnames
+wrdata rails.dat v(vdd) v(cs_out) v(filt) v(ready_n)
+
 let failed = 0
 
 * measurement self-check

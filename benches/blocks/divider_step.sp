@@ -48,6 +48,11 @@ set num_threads=1
 save vdd vdiv0 vdiv15 vdiv16 vdiv31 check
 tran 1n 24u 0 10n
 
+* every saved circuit node within the rails, checked by post.py rails
+set wr_singlescale
+set wr_vecnames
+wrdata rails.dat v(vdd) v(vdiv0) v(vdiv15) v(vdiv16) v(vdiv31)
+
 let failed = 0
 let t_step = 14u
 

@@ -29,6 +29,11 @@ set num_threads=1
 save vdd filt rst_n check_ramp check_out
 tran 10n 265u 0 50n
 
+* every saved circuit node within the rails, checked by post.py rails
+set wr_singlescale
+set wr_vecnames
+wrdata rails.dat v(vdd) v(filt) v(rst_n)
+
 let failed = 0
 let margin = v(rst_n) - 0.5*v(vdd)
 

@@ -32,6 +32,11 @@ set num_threads=1
 save vdd1 vdd10 vdd100 rst_n1 rst_n10 rst_n100 filt1 filt10 filt100 check_vdd check_out
 tran 10n 120u 0 20n
 
+* every saved circuit node within the rails, checked by post.py rails
+set wr_singlescale
+set wr_vecnames
+wrdata rails.dat v(vdd1) v(vdd10) v(vdd100) v(rst_n1) v(rst_n10) v(rst_n100) v(filt1) v(filt10) v(filt100)
+
 let failed = 0
 
 * measurement self-check; 1 nV keeps the ratio finite at 0 V
