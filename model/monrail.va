@@ -12,17 +12,17 @@ module monrail_model(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, RST_N);
     electrical trip, filt, state;
 
     // reference: vref(T) = vref_27 + vref_tc1 (T - 27) + vref_tc2 (T - 27)^2
-    parameter real vref_27 = 0.142 from (0:inf);
+    parameter real vref_27 = 0.42 from (0:inf);
     parameter real vref_tc1 = 0.0;
     parameter real vref_tc2 = 0.0;
 
     // divider: ratio(c) = ratio0 (1 + s/2) / (1 + (c + 1/2) s)
-    parameter real ratio0 = 0.092 from (0:1);
+    parameter real ratio0 = 0.268 from (0:1);
     parameter real trim_step = 0.00778 from (0:1);
 
     // comparator: trip points of vdiv - vref, falling and rising
-    parameter real trip_fall = -1.5e-3;
-    parameter real trip_rise = 1.5e-3;
+    parameter real trip_fall = -4e-3;
+    parameter real trip_rise = 6e-3;
 
     // deglitch: filter time constants falling (RF CF) and rising (the
     // comparator's pull-up current into CF), ready level of the supply
