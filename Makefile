@@ -91,7 +91,7 @@ build/layout/%.gds: layout/%.tcl
 # pictures of the drawn cells in layout/, made with KLayout's Python module from the
 # GDS; PICTURES narrows the list
 PICTURES ?= $(DRAWN)
-PICTURE_SIZE_monrail_reference := 1340 580
+PICTURE_SIZE_monrail_reference := 1000 900
 PICTURE_SIZE_monrail_comparator := 1400 700
 PICTURE_SIZE_monrail_divider := 900 1000
 PICTURE_SIZE_monrail_deglitch := 600 1300

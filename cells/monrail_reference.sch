@@ -10,6 +10,16 @@ C {opin.sym} -400 -260 0 0 {name=p3 lab=vref}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=pbias}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=ready_n}
 T {bias loop} 0 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 -320 0 0 {name=MP10 W=8 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -940 -350 0 1 {name=l994 lab=VDD}
+C {lab_pin.sym} -980 -320 0 0 {name=l995 lab=pbias}
+C {lab_pin.sym} -940 -290 0 1 {name=l996 lab=VDD}
+C {lab_pin.sym} -940 -320 0 1 {name=l997 lab=VDD}
+T {gate capacitor, 0.4 to 1.1 pF from pbias to VDD:
+pbias follows a supply step, so the currents of the
+loop and of its copies barely dip; with 10 fF of wire
+from pbias to VSS alone, vref stayed 4 to 5 mV off
+for microseconds after a step to 1.40 V} -920 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -320 0 0 {name=l2 lab=pbias}
@@ -113,8 +123,8 @@ C {lab_pin.sym} 880 -320 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 920 -290 0 1 {name=l67 lab=ncas}
 C {lab_pin.sym} 920 -320 0 1 {name=l68 lab=VDD}
 T {IC 0.75, 46 nA, a fifth of the unit; L 2 to reach it
-at W 0.84. Twice the first value, so that ncas recovers
-within the output's settling after a supply step} 940 -370 0 0 0.2 0.2 {}
+at W 0.84. Twice the first value: ncas and its capacitor
+MN19 come up with the loop at power-up} 940 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MNB1 W=0.84 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l69 lab=ncas}
 C {lab_pin.sym} 880 -200 0 0 {name=l70 lab=ncas}
@@ -135,8 +145,9 @@ C {lab_pin.sym} 880 160 0 0 {name=l991 lab=ncas}
 C {lab_pin.sym} 920 190 0 1 {name=l992 lab=VSS}
 C {lab_pin.sym} 920 160 0 1 {name=l993 lab=VSS}
 T {0.13 pF on ncas, the gate of the output cascode
-MNC5: with MPB at 46 nA it keeps n5 up after a supply
-step} 940 200 0 0 0.2 0.2 {}
+MNC5: it keeps n5 up after a supply step, where the
+followers' drains and VDD pull ncas down (without it,
+vref took 0.31 us to return at ss -40 C)} 940 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -320 0 0 {name=MPB3 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -350 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1380 -320 0 0 {name=l78 lab=pcas}
@@ -325,48 +336,48 @@ C {lab_pin.sym} 2760 1000 0 0 {name=l421 lab=rd}
 C {lab_pin.sym} 2800 1030 0 1 {name=l422 lab=rn}
 C {lab_pin.sym} 2800 1000 0 1 {name=l423 lab=VSS}
 T {first stage: MN1 is its standard-VT diode} -960 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 600 0 0 {name=MN4a W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -960 600 0 0 {name=MN4a W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -940 570 0 1 {name=l428 lab=n4}
 C {lab_pin.sym} -980 600 0 0 {name=l429 lab=nb}
 C {lab_pin.sym} -940 630 0 1 {name=l430 lab=v1}
 C {lab_pin.sym} -940 600 0 1 {name=l431 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 600 0 0 {name=MN4b W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 600 0 0 {name=MN4b W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 570 0 1 {name=l432 lab=n4}
 C {lab_pin.sym} -820 600 0 0 {name=l433 lab=nb}
 C {lab_pin.sym} -780 630 0 1 {name=l434 lab=v1}
 C {lab_pin.sym} -780 600 0 1 {name=l435 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 600 0 0 {name=MN4c W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 600 0 0 {name=MN4c W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -620 570 0 1 {name=l436 lab=n4}
 C {lab_pin.sym} -660 600 0 0 {name=l437 lab=nb}
 C {lab_pin.sym} -620 630 0 1 {name=l438 lab=v1}
 C {lab_pin.sym} -620 600 0 1 {name=l439 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 600 0 0 {name=MN4d W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 600 0 0 {name=MN4d W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -460 570 0 1 {name=l440 lab=n4}
 C {lab_pin.sym} -500 600 0 0 {name=l441 lab=nb}
 C {lab_pin.sym} -460 630 0 1 {name=l442 lab=v1}
 C {lab_pin.sym} -460 600 0 1 {name=l443 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 600 0 0 {name=MN4e W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 600 0 0 {name=MN4e W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -300 570 0 1 {name=l444 lab=n4}
 C {lab_pin.sym} -340 600 0 0 {name=l445 lab=nb}
 C {lab_pin.sym} -300 630 0 1 {name=l446 lab=v1}
 C {lab_pin.sym} -300 600 0 1 {name=l447 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 600 0 0 {name=MN4f W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 600 0 0 {name=MN4f W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 570 0 1 {name=l448 lab=n4}
 C {lab_pin.sym} -180 600 0 0 {name=l449 lab=nb}
 C {lab_pin.sym} -140 630 0 1 {name=l450 lab=v1}
 C {lab_pin.sym} -140 600 0 1 {name=l451 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN4g W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN4g W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l452 lab=n4}
 C {lab_pin.sym} -20 600 0 0 {name=l453 lab=nb}
 C {lab_pin.sym} 20 630 0 1 {name=l454 lab=v1}
 C {lab_pin.sym} 20 600 0 1 {name=l455 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 600 0 0 {name=MN4h W=12 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 600 0 0 {name=MN4h W=9 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 570 0 1 {name=l456 lab=n4}
 C {lab_pin.sym} 140 600 0 0 {name=l457 lab=nb}
 C {lab_pin.sym} 180 630 0 1 {name=l458 lab=v1}
 C {lab_pin.sym} 180 600 0 1 {name=l459 lab=VSS}
-T {IC 0.012, 18 nA each; eight low-VT followers against
-MN1. W 12 and L 4 set the sum of the three stages at
+T {IC 0.014, 16 nA each; eight low-VT followers against
+MN1. W 9 and L 4 set the sum of the three stages at
 0.42 V; long followers have the lower VT, which adds
 to the stage without a PTAT term} -960 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 480 0 0 {name=MNC4 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -382,15 +393,15 @@ C {lab_pin.sym} 420 770 0 1 {name=l464 lab=v1}
 C {lab_pin.sym} 380 800 0 0 {name=l465 lab=nb}
 C {lab_pin.sym} 420 830 0 1 {name=l466 lab=VSS}
 C {lab_pin.sym} 420 800 0 1 {name=l467 lab=VSS}
-T {IC 0.09, 190 nA, loop unit; sinks the first-stage
+T {IC 0.09, 189 nA, loop unit; sinks the first-stage
 followers and the second-stage diode current} 440 840 0 0 0.2 0.2 {}
 T {sink bias} -960 1360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1500 0 0 {name=MP7b W=6 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1500 0 0 {name=MP7b W=2.7 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -940 1470 0 1 {name=l468 lab=VDD}
 C {lab_pin.sym} -980 1500 0 0 {name=l469 lab=pbias}
 C {lab_pin.sym} -940 1530 0 1 {name=l470 lab=f7}
 C {lab_pin.sym} -940 1500 0 1 {name=l471 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1620 0 0 {name=MP7a W=6 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -960 1620 0 0 {name=MP7a W=2.7 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -940 1590 0 1 {name=l472 lab=f7}
 C {lab_pin.sym} -980 1620 0 0 {name=l473 lab=pbias}
 C {lab_pin.sym} -940 1650 0 1 {name=l474 lab=c7}
@@ -400,9 +411,10 @@ C {lab_pin.sym} -940 1710 0 1 {name=l476 lab=c7}
 C {lab_pin.sym} -980 1740 0 0 {name=l477 lab=pcas}
 C {lab_pin.sym} -940 1770 0 1 {name=l478 lab=ns}
 C {lab_pin.sym} -940 1740 0 1 {name=l479 lab=VDD}
-T {IC 0.33 as a stack, 25 nA, a pbias copy; two in
-series, L 6 for output resistance and area} -920 1440 0 0 0.2 0.2 {}
-T {cascodes MPC7 to MPC9 on pcas, IC 0.03 to 0.05;
+T {IC 0.48 as a stack, 32 nA, a pbias copy; two in
+series, L 3: the inner node of longer feeds was
+slow to follow a supply step} -920 1440 0 0 0.2 0.2 {}
+T {cascodes MPC7 to MPC9 on pcas, IC 0.04 to 0.07;
 L 0.5 like MPC1, they set no current} -920 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -560 1500 0 0 {name=MN11a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -540 1470 0 1 {name=l480 lab=ns}
@@ -424,7 +436,7 @@ C {lab_pin.sym} -540 1830 0 1 {name=l492 lab=n11c}
 C {lab_pin.sym} -580 1860 0 0 {name=l493 lab=ns}
 C {lab_pin.sym} -540 1890 0 1 {name=l494 lab=VSS}
 C {lab_pin.sym} -540 1860 0 1 {name=l495 lab=VSS}
-T {IC 0.048 as a stack, 25 nA; four units in series, so
+T {IC 0.062 as a stack, 32 nA; four units in series, so
 that a sink unit on ns carries four times the feed;
 L 2 like MN1} -520 1980 0 0 0.2 0.2 {}
 T {The stages are not self-biased: every feed is a pbias copy and
@@ -432,12 +444,12 @@ every sink a unit on ns, itself fed from pbias, so they start with
 the loop. Sinks on ns rather than nb keep the ratio of feed to sink
 after a supply step, while nb recovers from it over microseconds.} -960 2140 0 0 0.2 0.2 {}
 T {second stage} 200 1360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MP8b W=10 L=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MP8b W=5 L=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l496 lab=VDD}
 C {lab_pin.sym} 180 1500 0 0 {name=l497 lab=pbias}
 C {lab_pin.sym} 220 1530 0 1 {name=l498 lab=f8}
 C {lab_pin.sym} 220 1500 0 1 {name=l499 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1620 0 0 {name=MP8a W=10 L=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1620 0 0 {name=MP8a W=5 L=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1590 0 1 {name=l500 lab=f8}
 C {lab_pin.sym} 180 1620 0 0 {name=l501 lab=pbias}
 C {lab_pin.sym} 220 1650 0 1 {name=l502 lab=c8}
@@ -447,8 +459,8 @@ C {lab_pin.sym} 220 1710 0 1 {name=l504 lab=c8}
 C {lab_pin.sym} 180 1740 0 0 {name=l505 lab=pcas}
 C {lab_pin.sym} 220 1770 0 1 {name=l506 lab=nb2}
 C {lab_pin.sym} 220 1740 0 1 {name=l507 lab=VDD}
-T {IC 0.36 as a stack, 45 nA; feed of the second-stage diodes,
-L 6 like MP7; two fingers} 240 1440 0 0 0.2 0.2 {}
+T {IC 0.49 as a stack, 61 nA; feed of the second-stage diodes,
+L 3 like MP7a; two fingers} 240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=MN12a W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1870 0 1 {name=l508 lab=nb2}
 C {lab_pin.sym} 180 1900 0 0 {name=l509 lab=nb2}
@@ -494,196 +506,191 @@ C {lab_pin.sym} 1500 1870 0 1 {name=l540 lab=nb2}
 C {lab_pin.sym} 1460 1900 0 0 {name=l541 lab=nb2}
 C {lab_pin.sym} 1500 1930 0 1 {name=l542 lab=v1}
 C {lab_pin.sym} 1500 1900 0 1 {name=l543 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1900 0 0 {name=MN12j W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 1870 0 1 {name=l544 lab=nb2}
-C {lab_pin.sym} 1620 1900 0 0 {name=l545 lab=nb2}
-C {lab_pin.sym} 1660 1930 0 1 {name=l546 lab=v1}
-C {lab_pin.sym} 1660 1900 0 1 {name=l547 lab=VSS}
-T {IC 0.008, 4.5 nA each; standard-VT diodes on v1. W 0.42
+T {IC 0.011, 7 nA each; standard-VT diodes on v1. W 0.42
 and L 0.6 make the stage's VT difference rise at ss and
 fall at ff, which offsets the other two stages} 200 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2100 0 0 {name=MN13a W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 2070 0 1 {name=l548 lab=n4}
-C {lab_pin.sym} 180 2100 0 0 {name=l549 lab=nb2}
-C {lab_pin.sym} 220 2130 0 1 {name=l550 lab=v2}
-C {lab_pin.sym} 220 2100 0 1 {name=l551 lab=VSS}
+C {lab_pin.sym} 220 2070 0 1 {name=l544 lab=n4}
+C {lab_pin.sym} 180 2100 0 0 {name=l545 lab=nb2}
+C {lab_pin.sym} 220 2130 0 1 {name=l546 lab=v2}
+C {lab_pin.sym} 220 2100 0 1 {name=l547 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2100 0 0 {name=MN13b W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 2070 0 1 {name=l552 lab=n4}
-C {lab_pin.sym} 340 2100 0 0 {name=l553 lab=nb2}
-C {lab_pin.sym} 380 2130 0 1 {name=l554 lab=v2}
-C {lab_pin.sym} 380 2100 0 1 {name=l555 lab=VSS}
+C {lab_pin.sym} 380 2070 0 1 {name=l548 lab=n4}
+C {lab_pin.sym} 340 2100 0 0 {name=l549 lab=nb2}
+C {lab_pin.sym} 380 2130 0 1 {name=l550 lab=v2}
+C {lab_pin.sym} 380 2100 0 1 {name=l551 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2100 0 0 {name=MN13c W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2070 0 1 {name=l556 lab=n4}
-C {lab_pin.sym} 500 2100 0 0 {name=l557 lab=nb2}
-C {lab_pin.sym} 540 2130 0 1 {name=l558 lab=v2}
-C {lab_pin.sym} 540 2100 0 1 {name=l559 lab=VSS}
+C {lab_pin.sym} 540 2070 0 1 {name=l552 lab=n4}
+C {lab_pin.sym} 500 2100 0 0 {name=l553 lab=nb2}
+C {lab_pin.sym} 540 2130 0 1 {name=l554 lab=v2}
+C {lab_pin.sym} 540 2100 0 1 {name=l555 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 2100 0 0 {name=MN13d W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 700 2070 0 1 {name=l560 lab=n4}
-C {lab_pin.sym} 660 2100 0 0 {name=l561 lab=nb2}
-C {lab_pin.sym} 700 2130 0 1 {name=l562 lab=v2}
-C {lab_pin.sym} 700 2100 0 1 {name=l563 lab=VSS}
+C {lab_pin.sym} 700 2070 0 1 {name=l556 lab=n4}
+C {lab_pin.sym} 660 2100 0 0 {name=l557 lab=nb2}
+C {lab_pin.sym} 700 2130 0 1 {name=l558 lab=v2}
+C {lab_pin.sym} 700 2100 0 1 {name=l559 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2100 0 0 {name=MN13e W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 2070 0 1 {name=l564 lab=n4}
-C {lab_pin.sym} 820 2100 0 0 {name=l565 lab=nb2}
-C {lab_pin.sym} 860 2130 0 1 {name=l566 lab=v2}
-C {lab_pin.sym} 860 2100 0 1 {name=l567 lab=VSS}
+C {lab_pin.sym} 860 2070 0 1 {name=l560 lab=n4}
+C {lab_pin.sym} 820 2100 0 0 {name=l561 lab=nb2}
+C {lab_pin.sym} 860 2130 0 1 {name=l562 lab=v2}
+C {lab_pin.sym} 860 2100 0 1 {name=l563 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2100 0 0 {name=MN13f W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 2070 0 1 {name=l568 lab=n4}
-C {lab_pin.sym} 980 2100 0 0 {name=l569 lab=nb2}
-C {lab_pin.sym} 1020 2130 0 1 {name=l570 lab=v2}
-C {lab_pin.sym} 1020 2100 0 1 {name=l571 lab=VSS}
+C {lab_pin.sym} 1020 2070 0 1 {name=l564 lab=n4}
+C {lab_pin.sym} 980 2100 0 0 {name=l565 lab=nb2}
+C {lab_pin.sym} 1020 2130 0 1 {name=l566 lab=v2}
+C {lab_pin.sym} 1020 2100 0 1 {name=l567 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 2100 0 0 {name=MN13g W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 2070 0 1 {name=l572 lab=n4}
-C {lab_pin.sym} 1140 2100 0 0 {name=l573 lab=nb2}
-C {lab_pin.sym} 1180 2130 0 1 {name=l574 lab=v2}
-C {lab_pin.sym} 1180 2100 0 1 {name=l575 lab=VSS}
+C {lab_pin.sym} 1180 2070 0 1 {name=l568 lab=n4}
+C {lab_pin.sym} 1140 2100 0 0 {name=l569 lab=nb2}
+C {lab_pin.sym} 1180 2130 0 1 {name=l570 lab=v2}
+C {lab_pin.sym} 1180 2100 0 1 {name=l571 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2100 0 0 {name=MN13h W=2.7 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1340 2070 0 1 {name=l576 lab=n4}
-C {lab_pin.sym} 1300 2100 0 0 {name=l577 lab=nb2}
-C {lab_pin.sym} 1340 2130 0 1 {name=l578 lab=v2}
-C {lab_pin.sym} 1340 2100 0 1 {name=l579 lab=VSS}
-T {IC 0.015, 6 nA each; low-VT followers, drain
-on n4; L 3 like the first stage of old} 200 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 2070 0 1 {name=l572 lab=n4}
+C {lab_pin.sym} 1300 2100 0 0 {name=l573 lab=nb2}
+C {lab_pin.sym} 1340 2130 0 1 {name=l574 lab=v2}
+C {lab_pin.sym} 1340 2100 0 1 {name=l575 lab=VSS}
+T {IC 0.019, 8 nA each; low-VT followers,
+drain on n4; L 3} 200 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2340 0 0 {name=MN14a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2310 0 1 {name=l580 lab=v2}
-C {lab_pin.sym} 180 2340 0 0 {name=l581 lab=ns}
-C {lab_pin.sym} 220 2370 0 1 {name=l582 lab=VSS}
-C {lab_pin.sym} 220 2340 0 1 {name=l583 lab=VSS}
-T {IC 0.04, 89 nA; one unit on
+C {lab_pin.sym} 220 2310 0 1 {name=l576 lab=v2}
+C {lab_pin.sym} 180 2340 0 0 {name=l577 lab=ns}
+C {lab_pin.sym} 220 2370 0 1 {name=l578 lab=VSS}
+C {lab_pin.sym} 220 2340 0 1 {name=l579 lab=VSS}
+T {IC 0.054, 115 nA; one unit on
 ns sinks v2} 400 2340 0 0 0.2 0.2 {}
-T {third stage, the output} 2400 1360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MP9b W=10 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l584 lab=VDD}
-C {lab_pin.sym} 2380 1500 0 0 {name=l585 lab=pbias}
-C {lab_pin.sym} 2420 1530 0 1 {name=l586 lab=f9}
-C {lab_pin.sym} 2420 1500 0 1 {name=l587 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1620 0 0 {name=MP9a W=10 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1590 0 1 {name=l588 lab=f9}
-C {lab_pin.sym} 2380 1620 0 0 {name=l589 lab=pbias}
-C {lab_pin.sym} 2420 1650 0 1 {name=l590 lab=c9}
-C {lab_pin.sym} 2420 1620 0 1 {name=l591 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1740 0 0 {name=MPC9 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1710 0 1 {name=l592 lab=c9}
-C {lab_pin.sym} 2380 1740 0 0 {name=l593 lab=pcas}
-C {lab_pin.sym} 2420 1770 0 1 {name=l594 lab=nb3}
-C {lab_pin.sym} 2420 1740 0 1 {name=l595 lab=VDD}
-T {IC 0.31 as a stack, 40 nA; feed of the output-stage
-diodes, L 6 like MP7} 2440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1900 0 0 {name=MN15a W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {third stage, the output} 2240 1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1500 0 0 {name=MP9b W=5 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 1470 0 1 {name=l580 lab=VDD}
+C {lab_pin.sym} 2220 1500 0 0 {name=l581 lab=pbias}
+C {lab_pin.sym} 2260 1530 0 1 {name=l582 lab=f9}
+C {lab_pin.sym} 2260 1500 0 1 {name=l583 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1620 0 0 {name=MP9a W=5 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 1590 0 1 {name=l584 lab=f9}
+C {lab_pin.sym} 2220 1620 0 0 {name=l585 lab=pbias}
+C {lab_pin.sym} 2260 1650 0 1 {name=l586 lab=c9}
+C {lab_pin.sym} 2260 1620 0 1 {name=l587 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1740 0 0 {name=MPC9 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 1710 0 1 {name=l588 lab=c9}
+C {lab_pin.sym} 2220 1740 0 0 {name=l589 lab=pcas}
+C {lab_pin.sym} 2260 1770 0 1 {name=l590 lab=nb3}
+C {lab_pin.sym} 2260 1740 0 1 {name=l591 lab=VDD}
+T {IC 0.40 as a stack, 50 nA; feed of the output-stage
+diodes, L 3 like MP7a} 2280 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1900 0 0 {name=MN15a W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1870 0 1 {name=l592 lab=nb3}
+C {lab_pin.sym} 2220 1900 0 0 {name=l593 lab=nb3}
+C {lab_pin.sym} 2260 1930 0 1 {name=l594 lab=v2}
+C {lab_pin.sym} 2260 1900 0 1 {name=l595 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1900 0 0 {name=MN15b W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1870 0 1 {name=l596 lab=nb3}
 C {lab_pin.sym} 2380 1900 0 0 {name=l597 lab=nb3}
 C {lab_pin.sym} 2420 1930 0 1 {name=l598 lab=v2}
 C {lab_pin.sym} 2420 1900 0 1 {name=l599 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1900 0 0 {name=MN15b W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1900 0 0 {name=MN15c W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 1870 0 1 {name=l600 lab=nb3}
 C {lab_pin.sym} 2540 1900 0 0 {name=l601 lab=nb3}
 C {lab_pin.sym} 2580 1930 0 1 {name=l602 lab=v2}
 C {lab_pin.sym} 2580 1900 0 1 {name=l603 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 1900 0 0 {name=MN15c W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1900 0 0 {name=MN15d W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 1870 0 1 {name=l604 lab=nb3}
 C {lab_pin.sym} 2700 1900 0 0 {name=l605 lab=nb3}
 C {lab_pin.sym} 2740 1930 0 1 {name=l606 lab=v2}
 C {lab_pin.sym} 2740 1900 0 1 {name=l607 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 1900 0 0 {name=MN15d W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1900 0 0 {name=MN15e W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 1870 0 1 {name=l608 lab=nb3}
 C {lab_pin.sym} 2860 1900 0 0 {name=l609 lab=nb3}
 C {lab_pin.sym} 2900 1930 0 1 {name=l610 lab=v2}
 C {lab_pin.sym} 2900 1900 0 1 {name=l611 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1900 0 0 {name=MN15e W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1900 0 0 {name=MN15f W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1870 0 1 {name=l612 lab=nb3}
 C {lab_pin.sym} 3020 1900 0 0 {name=l613 lab=nb3}
 C {lab_pin.sym} 3060 1930 0 1 {name=l614 lab=v2}
 C {lab_pin.sym} 3060 1900 0 1 {name=l615 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1900 0 0 {name=MN15f W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 1870 0 1 {name=l616 lab=nb3}
-C {lab_pin.sym} 3180 1900 0 0 {name=l617 lab=nb3}
-C {lab_pin.sym} 3220 1930 0 1 {name=l618 lab=v2}
-C {lab_pin.sym} 3220 1900 0 1 {name=l619 lab=VSS}
-T {IC 0.033, 7 nA each; standard-VT diodes
-on v2, narrow like MN12a..j; L 2} 2400 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2100 0 0 {name=MN16a W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {IC 0.041, 8 nA each; standard-VT diodes
+on v2, narrow like MN12a..i; L 2} 2240 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 2100 0 0 {name=MN16a W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 2070 0 1 {name=l616 lab=n5}
+C {lab_pin.sym} 2220 2100 0 0 {name=l617 lab=nb3}
+C {lab_pin.sym} 2260 2130 0 1 {name=l618 lab=vref}
+C {lab_pin.sym} 2260 2100 0 1 {name=l619 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2100 0 0 {name=MN16b W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 2070 0 1 {name=l620 lab=n5}
 C {lab_pin.sym} 2380 2100 0 0 {name=l621 lab=nb3}
 C {lab_pin.sym} 2420 2130 0 1 {name=l622 lab=vref}
 C {lab_pin.sym} 2420 2100 0 1 {name=l623 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 2100 0 0 {name=MN16b W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 2100 0 0 {name=MN16c W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 2070 0 1 {name=l624 lab=n5}
 C {lab_pin.sym} 2540 2100 0 0 {name=l625 lab=nb3}
 C {lab_pin.sym} 2580 2130 0 1 {name=l626 lab=vref}
 C {lab_pin.sym} 2580 2100 0 1 {name=l627 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 2100 0 0 {name=MN16c W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 2100 0 0 {name=MN16d W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 2070 0 1 {name=l628 lab=n5}
 C {lab_pin.sym} 2700 2100 0 0 {name=l629 lab=nb3}
 C {lab_pin.sym} 2740 2130 0 1 {name=l630 lab=vref}
 C {lab_pin.sym} 2740 2100 0 1 {name=l631 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 2100 0 0 {name=MN16d W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 2100 0 0 {name=MN16e W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 2070 0 1 {name=l632 lab=n5}
 C {lab_pin.sym} 2860 2100 0 0 {name=l633 lab=nb3}
 C {lab_pin.sym} 2900 2130 0 1 {name=l634 lab=vref}
 C {lab_pin.sym} 2900 2100 0 1 {name=l635 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 2100 0 0 {name=MN16e W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 2100 0 0 {name=MN16f W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3060 2070 0 1 {name=l636 lab=n5}
 C {lab_pin.sym} 3020 2100 0 0 {name=l637 lab=nb3}
 C {lab_pin.sym} 3060 2130 0 1 {name=l638 lab=vref}
 C {lab_pin.sym} 3060 2100 0 1 {name=l639 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2100 0 0 {name=MN16f W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2100 0 0 {name=MN16g W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 2070 0 1 {name=l640 lab=n5}
 C {lab_pin.sym} 3180 2100 0 0 {name=l641 lab=nb3}
 C {lab_pin.sym} 3220 2130 0 1 {name=l642 lab=vref}
 C {lab_pin.sym} 3220 2100 0 1 {name=l643 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 2100 0 0 {name=MN16g W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 2100 0 0 {name=MN16h W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 2070 0 1 {name=l644 lab=n5}
 C {lab_pin.sym} 3340 2100 0 0 {name=l645 lab=nb3}
 C {lab_pin.sym} 3380 2130 0 1 {name=l646 lab=vref}
 C {lab_pin.sym} 3380 2100 0 1 {name=l647 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 2100 0 0 {name=MN16h W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 2100 0 0 {name=MN16i W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3540 2070 0 1 {name=l648 lab=n5}
 C {lab_pin.sym} 3500 2100 0 0 {name=l649 lab=nb3}
 C {lab_pin.sym} 3540 2130 0 1 {name=l650 lab=vref}
 C {lab_pin.sym} 3540 2100 0 1 {name=l651 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3680 2100 0 0 {name=MN16i W=2.7 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3700 2070 0 1 {name=l652 lab=n5}
-C {lab_pin.sym} 3660 2100 0 0 {name=l653 lab=nb3}
-C {lab_pin.sym} 3700 2130 0 1 {name=l654 lab=vref}
-C {lab_pin.sym} 3700 2100 0 1 {name=l655 lab=VSS}
-T {IC 0.018, 30 nA each; the output followers,
+T {IC 0.024, 39 nA each; the output followers,
 vref = 0.42 V. L 1 keeps their gate small: its
-capacitance carries a kick of vref into nb3} 2400 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 1740 0 0 {name=MNC5 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4220 1710 0 1 {name=l656 lab=VDD}
-C {lab_pin.sym} 4180 1740 0 0 {name=l657 lab=ncas}
-C {lab_pin.sym} 4220 1770 0 1 {name=l658 lab=n5}
-C {lab_pin.sym} 4220 1740 0 1 {name=l659 lab=VSS}
-T {cascode of the output, IC 0.009, 270 nA;
+capacitance carries a kick of vref into nb3} 2240 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4040 1740 0 0 {name=MNC5 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4060 1710 0 1 {name=l652 lab=VDD}
+C {lab_pin.sym} 4020 1740 0 0 {name=l653 lab=ncas}
+C {lab_pin.sym} 4060 1770 0 1 {name=l654 lab=n5}
+C {lab_pin.sym} 4060 1740 0 1 {name=l655 lab=VSS}
+T {cascode of the output, IC 0.012, 353 nA;
 the output current stays off n4; L 0.5,
-it sets no current} 4240 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 2100 0 0 {name=MN17a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+it sets no current} 4080 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 2100 0 0 {name=MN17a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4660 2070 0 1 {name=l656 lab=vref}
+C {lab_pin.sym} 4620 2100 0 0 {name=l657 lab=ns}
+C {lab_pin.sym} 4660 2130 0 1 {name=l658 lab=VSS}
+C {lab_pin.sym} 4660 2100 0 1 {name=l659 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 2100 0 0 {name=MN17b W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 2070 0 1 {name=l660 lab=vref}
 C {lab_pin.sym} 4780 2100 0 0 {name=l661 lab=ns}
 C {lab_pin.sym} 4820 2130 0 1 {name=l662 lab=VSS}
 C {lab_pin.sym} 4820 2100 0 1 {name=l663 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 2100 0 0 {name=MN17b W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 2100 0 0 {name=MN17c W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4980 2070 0 1 {name=l664 lab=vref}
 C {lab_pin.sym} 4940 2100 0 0 {name=l665 lab=ns}
 C {lab_pin.sym} 4980 2130 0 1 {name=l666 lab=VSS}
 C {lab_pin.sym} 4980 2100 0 1 {name=l667 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5120 2100 0 0 {name=MN17c W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5140 2070 0 1 {name=l668 lab=vref}
-C {lab_pin.sym} 5100 2100 0 0 {name=l669 lab=ns}
-C {lab_pin.sym} 5140 2130 0 1 {name=l670 lab=VSS}
-C {lab_pin.sym} 5140 2100 0 1 {name=l671 lab=VSS}
-T {IC 0.042, 90 nA each; three units on ns set
+T {IC 0.055, 117 nA each; three units on ns set
 the output current, which sets how fast vref
-recovers from a supply step; L 2 like MN11a..d} 4840 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 1900 0 0 {name=MN18 W=5 L=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4220 1870 0 1 {name=l672 lab=VSS}
-C {lab_pin.sym} 4180 1900 0 0 {name=l673 lab=nb3}
-C {lab_pin.sym} 4220 1930 0 1 {name=l674 lab=VSS}
-C {lab_pin.sym} 4220 1900 0 1 {name=l675 lab=VSS}
+recovers from a supply step; L 2 like MN11a..d} 4680 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4040 1900 0 0 {name=MN18 W=5 L=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4060 1870 0 1 {name=l668 lab=VSS}
+C {lab_pin.sym} 4020 1900 0 0 {name=l669 lab=nb3}
+C {lab_pin.sym} 4060 1930 0 1 {name=l670 lab=VSS}
+C {lab_pin.sym} 4060 1900 0 1 {name=l671 lab=VSS}
 T {0.21 pF holds nb3 against that kick.
 More slows nb3 at power-up: with 0.3 pF
 vref still lay below 0.27 VDD when
-ready_n fell} 4240 1940 0 0 0.2 0.2 {}
+ready_n fell} 4080 1940 0 0 0.2 0.2 {}
 T {line sensitivity of vref from VDD = 1.30 to 1.98 V, schematic, reference
-alone on a slow supply ramp: 1.18, 1.17 and 1.33 mV/V at tt, ss -40 C and
+alone on a slow supply ramp: 1.32, 1.39 and 1.29 mV/V at tt, ss -40 C and
 ff 85 C (reference block testbench)} -960 2400 0 0 0.2 0.2 {}
