@@ -17,9 +17,9 @@ C {lab_pin.sym} -940 -290 0 1 {name=l996 lab=VDD}
 C {lab_pin.sym} -940 -320 0 1 {name=l997 lab=VDD}
 T {gate capacitor, 0.4 to 1.1 pF from pbias to VDD:
 pbias follows a supply step, so the currents of the
-loop and of its copies barely dip; with 10 fF of wire
-from pbias to VSS alone, vref stayed 4 to 5 mV off
-for microseconds after a step to 1.40 V} -920 -270 0 0 0.2 0.2 {}
+loop and of its copies barely dip. Without it, 20 fF
+of wire from pbias to VSS delayed the return of vref
+after a step to 1.40 V from 0.11 to 0.42 us} -920 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -320 0 0 {name=l2 lab=pbias}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2020 570 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 1980 600 0 0 {name=l162 lab=pbias}
 C {lab_pin.sym} 2020 630 0 1 {name=l163 lab=rt}
 C {lab_pin.sym} 2020 600 0 1 {name=l164 lab=VDD}
-T {IC 0.52, 240 nA, one tail unit, L 1 like the tail;
+T {IC 0.48, 226 nA, one tail unit, L 1 like the tail;
 leaves saturation with the tail of the comparator} 2040 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 720 0 0 {name=MP6 W=10.7 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 1 {name=l165 lab=rt}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 2020 810 0 1 {name=l181 lab=rd}
 C {lab_pin.sym} 1980 840 0 0 {name=l182 lab=rd}
 C {lab_pin.sym} 2020 870 0 1 {name=l183 lab=rn}
 C {lab_pin.sym} 2020 840 0 1 {name=l184 lab=VSS}
-T {IC 0.66, 140 nA, diode; low-VT so that rd stays 0.2
+T {IC 0.82, 172 nA, diode; low-VT so that rd stays 0.2
 V below rt, L 2 for matching} 2040 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 840 0 0 {name=MN7a W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 810 0 1 {name=l185 lab=ready_n}
