@@ -438,3 +438,52 @@ because ngspice draws the mismatch of every device in netlist order. The trim
 units and switches are unchanged, removing the added devices restored the
 old draws, and the extracted divider, on which the row runs, passes every
 seed at every corner (0.783 to 0.799 %).
+
+## Stacked stages sunk from nb stayed low after a supply step
+
+The first version of the raised reference sank the followers of the second
+and third stage from nb, the loop's own node. A 10 ns step of VDD from 1.8 to
+1.40 V dips nb for about a microsecond, and stage one cancels that dip
+because its diode is the same MN1, but the stacked stages do not, so vref
+stayed off for about 1 µs. The upper stages now sink from a node of their
+own, ns, fed from pbias.
+
+## Long output followers carried the kick into their gate
+
+Output followers of L 3 to 8 µm coupled the step's kick on vref into their
+gate node through their gate capacitance. They are now L 1, and a hold
+capacitor MN18 sits on their gate node nb3. A hold capacitor of 0.3 pF or
+more slowed the power-up so far that vref sat below 0.27 of VDD while
+ready_n was already low; 0.21 pF is clean.
+
+## The cascode bias ncas recovered over microseconds
+
+After the step ncas dipped and pulled the output cascode node down for
+several microseconds. ncas now has a capacitor MN19 and twice its current
+(46 nA from MPB at W 0.84), so that it also comes up with the loop; with
+21 nA, vref reached 2 % of its settled value only at 1.34 V at ss_cold,
+extracted.
+
+## 20 fF from pbias to VSS slowed the extracted recovery sevenfold
+
+The first layout of the raised reference put 10 to 20 fF of wire between
+pbias and VSS, and pbias lagged the step: vref came back within 5 mV only
+after 0.6 to 0.9 µs against 0.12 µs on the schematic. The figure has a cliff,
+17.7 fF gave 0.12 µs and 20 fF 0.42 µs, because the slow error sits at the
+5 mV edge. pbias, pcas and VDD now run side by side with VSS as a separator,
+the pbias capacitor MP10 goes to VDD, and each series feed pair is drawn side
+by side. Extracted recovery is 0.13 to 0.17 µs.
+
+## Feeds of L 6 µm were slow after the step
+
+The feeds of the stacked stages were first L 6 µm for matching, and their
+inner node recovered slowly after the step. They are L 3 µm, which raises
+the spread of vref over seeds from 5.5 to 7.9 mV (σ, tt); only the untrimmed
+rows see it.
+
+## Finger count changed the bin of the model
+
+A schematic device must have the drawn number of fingers: MP8 at nf 1
+against two drawn fingers moved vref by 6 mV, and one W 8 sink against two
+drawn W 4 units moved it by 4 mV, because the kit's models are binned by the
+finger width.
