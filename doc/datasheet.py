@@ -696,8 +696,9 @@ def header(sheet):
         f"threshold. The threshold is trimmed at 27 °C to {monitor.TRIM_TARGET:g} V, and the specification's limits "
         f"are {limits.limit} over temperature with {hysteresis.limit} of hysteresis. Every block fails towards reset.",
         "",
-        "The divider scales VDD to vdiv, which the comparator holds against vref, the threshold difference of a "
-        "standard and a low-VT NMOS. The comparator's common-source stage drives the deglitch filter, and the output "
+        "The divider scales VDD to vdiv, which the comparator holds against vref, three stacked threshold "
+        "differences of a standard and a low-VT NMOS taken from a source follower. The comparator's common-source "
+        "stage drives the deglitch filter, and the output "
         "block squares the filtered node with a Schmitt trigger and drives RST_N. The reference also drives "
         "ready_n, which clamps the filter to VSS while the comparator's input pair lacks current, so reset is held "
         "while the reference is starting or the supply is too low for the comparator.",

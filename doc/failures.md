@@ -487,3 +487,19 @@ A schematic device must have the drawn number of fingers: MP8 at nf 1
 against two drawn fingers moved vref by 6 mV, and one W 8 sink against two
 drawn W 4 units moved it by 4 mV, because the kit's models are binned by the
 finger width.
+
+## False solutions of the ready_n pull-up within a transient
+
+Once every bench checked its saved nodes against the rails, three of 30
+seeds of the trim bench at tt, −40 °C failed: within one time step of 2.5 ns
+on the power-up ramp (VDD 0.9 to 1.23 V), ready_n jumped from VDD to about
+−1 V and the inner nodes of the res_xhigh_po pull-up to 1 to 2 kV. The kit's
+body resistance of res_xhigh_po falls with the voltage across it and turns
+negative at some hundreds of volts, and Newton had landed on that branch.
+The same test on the previous reference and comparator failed one seed of 30,
+so the jump is a property of the pull-up, which earlier benches did not see.
+Starting from an operating point instead (no uic) failed four seeds of 30,
+Gear integration five and reltol 1e-4 two. The command benches now run a deck
+again with its largest time step at a tenth, then a fortieth, of its print
+step when a node leaves the rails, and note the first attempt; all 30 seeds
+then passed on the first repeat.
