@@ -1,38 +1,38 @@
 monrail comparator block testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/monrail_comparator.spice
+.include ../../build/netlist/monrail_reference.spice
+.include ../../build/netlist/monrail_deglitch.spice
 
 .param vdd=1.8
-.param vref_level=0.42
+.param level=1.54
 .param vth_design=1.55
-.param overdrive={0.09*vref_level}
-.param above={vref_level*(vdd/vth_design - 1)}
+.param overdrive={0.09*0.42}
 
-* supply, stepped to 1.40 V at 430 us with a 10 ns edge
-vsupply vdd 0 pwl(0 0 20u {vdd} 430u {vdd} 430.01u 1.4 440u 1.4)
+* supply: held at the falling threshold for the ramp, then the corner's supply
+* and a step to 1.40 V at 430 us with a 10 ns edge
+vsupply vsource 0 pwl(0 0 20u {level} 414.6u {level} 416u {vdd} 430u {vdd} 430.01u 1.4 440u 1.4)
+rsupply vsource vdd 10
 vmeasure vdd vdd_cmp 0
 
-* pbias from a low-VT diode unit
-ibias pbias 0 200n
-xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the reference sets vref and pbias, so the tail follows the loop current of the
+* corner; the deglitch cell loads cs_out and holds the pull-up of ready_n
+xreference vdd 0 vref pbias ready_n monrail_reference
+xdeglitch cs_out filt ready_n vdd 0 monrail_deglitch
+cvref vref 0 4f
+ccouple vref vdd 1f
+cpbias pbias 0 6f
 
-* vref through the output impedance of the reference's follower
-vreference vref_source 0 {vref_level}
-rreference vref_source vref 200k
-cvref vref 0 5f
-
-* vdiv - vref: +25 mV, down to -25 mV and back at 1 mV/us referred to VDD, then to the
-* corner's supply and, with the supply step, 9 % of vref below
-vdifference vdiv_source vref_source pwl(0 25m 40u 25m 227.3u -25m 414.6u 25m 416u {above}
-+ 430u {above} 430.01u {-overdrive} 440u {-overdrive})
+* vdiv - vref: +25 mV, down to -25 mV and back at 1 mV/us referred to VDD, then
+* the margin of the corner's supply and, with the supply step, 9 % of vref below;
+* vdiv is taken from a copy of vref through the divider's tap resistance
+efollow follow 0 vref 0 1
+vdifference vdiv_source follow pwl(0 25m 40u 25m 227.3u -25m 414.6u 25m
++ 416u {0.42*(vdd/vth_design - 1)} 430u {0.42*(vdd/vth_design - 1)} 430.01u {-overdrive} 440u {-overdrive})
 rdivider vdiv_source vdiv 600k
 cdivider vdiv 0 50f
 
 xdut vdd_cmp 0 vdiv vref pbias cs_out monrail_comparator
-
-* deglitch resistor and capacitor as the load
-xfilter_r cs_out filt 0 sky130_fd_pr__res_xhigh_po W=0.35 L=70 mult=1 m=1
-xfilter_c filt 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
 
 * known answers: the trip signal falls at 140 us (0.100 V) and rises at 364.6 us (0.050 V);
 * the step signal crosses half of the stepped supply 250 ns after the step
@@ -42,13 +42,13 @@ vcheck_step check_step 0 pwl(0 {vdd} 430u {vdd} 430.01u 1.4 430.49u 0)
 
 .control
 set num_threads=1
-save vdd cs_out vdiv vref vmeasure#branch check_ramp check_out check_step
+save vdd cs_out vdiv vref ready_n vmeasure#branch check_ramp check_out check_step
 tran 20n 440u 0 100n
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale
 set wr_vecnames
-wrdata rails.dat v(vdd) v(cs_out) v(vdiv) v(vref)
+wrdata rails.dat v(vdd) v(cs_out) v(vdiv) v(vref) v(ready_n)
 
 let failed = 0
 let dv = v(vdiv) - v(vref)
@@ -80,20 +80,18 @@ if abs(t_check_step - 430.25u) gt 2n
   quit 1
 end
 
-* supply current with the supply good
-let high_before = -1
-meas tran high_before find margin at=39.9u
+* the reference running at the threshold: vref in its window and ready_n low
 meas tran vdd_before find v(vdd) at=39.9u
-if high_before gt 0.4*vdd_before
-  meas tran i_good avg vmeasure#branch from=30u to=39.9u
-  let i_vdd_ua = i_good*1e6
-  print i_vdd_ua
-else
-  echo "error: cs_out not high before the ramp"
-  let failed = 1
+meas tran vref_before find v(vref) at=39.9u
+meas tran ready_before find v(ready_n) at=39.9u
+if (abs(vdd_before - 1.54) gt 5m) or (vref_before lt 0.38) or (vref_before gt 0.46) or (ready_before gt 0.2*vdd_before)
+  echo "error: supply not at 1.54 V, vref outside 0.38 to 0.46 V or ready_n not low before the ramp"
+  quit 1
 end
 
 * trips on the ramp, and no bounce within 2 us after each
+let high_before = -1
+meas tran high_before find margin at=39.9u
 let t_assert = -1
 let t_release = -1
 meas tran t_assert when margin=0 fall=1 from=40u to=227.3u
@@ -121,12 +119,26 @@ else
   let failed = 1
 end
 
-* overdrive step with the supply step, from a confirmed release
-let high_step = -1
-meas tran high_step find margin at=429.9u
+* comparator current at the corner's supply, supply good and asserted at the threshold
+let high_good = -1
+meas tran high_good find margin at=429.9u
+meas tran vdd_good find v(vdd) at=429.9u
+if high_good gt 0.4*vdd_good
+  meas tran i_good avg vmeasure#branch from=425u to=429.9u
+  let i_vdd_ua = i_good*1e6
+  print i_vdd_ua
+else
+  echo "error: cs_out not high at the corner's supply"
+  let failed = 1
+end
+meas tran i_low avg vmeasure#branch from=225u to=227.3u
+let i_asserted_ua = i_low*1e6
+print i_asserted_ua
+
+* overdrive step with the supply step, from the confirmed release above
 let t_fall = -1
 meas tran t_fall when margin=0 fall=1 from=430u
-if (high_step gt 0.4*vdd_before) and (t_fall gt 0)
+if (high_good gt 0.4*vdd_good) and (t_fall gt 0)
   let t_fall_ns = (t_fall - 430u)*1e9
   print t_fall_ns
 else
