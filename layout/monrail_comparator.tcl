@@ -1,15 +1,15 @@
 # monrail_comparator floorplan (um, origin near the lower left)
 #
-#   y 45-47    tracks pbias cs_out (metal3)
-#   y 40-45    x 20-81, pbias units: dummy ML1 ML2 MT1..MT10 dummy, W 2 L 1
-#   y 37-40    tracks tail vdiv vref tail (metal3)
-#   y 30-37    x 0-117, input pair: dummy MPA1 MPB1 MPB2 MPA2 dummy, W 8 L 8 nf 2
-#   y 27-29    tracks outa outb (metal3)
-#   y 22-27    x 17-100, loads, upper row: dummy MDB1 MXB1 MXA2 MDA2 dummy, L 11
-#   y 17-22    tracks da xa outa outb xb db (metal3), both load rows
-#   y 12-17    x 17-100, loads, lower row: dummy MDA1 MXA1 MXB2 MDB2 dummy, L 11
+#   y 48-50    tracks pbias cs_out (metal3)
+#   y 43-48    x 20-86, pbias units: dummy ML1 ML2 ML3 MT1..MT10 dummy, W 2 L 1
+#   y 40-43    tracks tail vdiv vref tail (metal3)
+#   y 33-40    x 0-117, input pair: dummy MPA1 MPB1 MPB2 MPA2 dummy, W 8 L 8 nf 2
+#   y 30-33    tracks outa outb (metal3)
+#   y 24-30    x 18-99, loads, upper row: dummy MDB1 MXB1 MXA2 MDA2 dummy, L 7.75
+#   y 19-24    tracks da xa outa outb xb db (metal3), both load rows
+#   y 13-19    x 18-99, loads, lower row: dummy MDA1 MXA1 MXB2 MDB2 dummy, L 7.75
 #   y 10-12    tracks cs_out outa outb (metal3)
-#   y 2-10     x 36-81, MCS under the outa side, MCD under the outb side, W 6 L 1
+#   y 2-13     x 36-81, MCS under the outa side, MCD under the outb side, W 9 L 1
 #
 # the pair, the loads, MCS and MCD share one vertical axis (x 58.575). outa and
 # outb run on metal2 trunks in the ring gaps left and right of the axis, from
@@ -77,27 +77,27 @@ box 0 0 0 0
 
 # rails and tracks, y in um
 set vss_a 2.0
-set vss_b 12.7
-set vss_c 22.5
-set vdd_e 36.03
-set vdd_f 44.33
+set vss_b 13.5
+set vss_c 24.54
+set vdd_e 39.31
+set vdd_f 47.61
 set cs_m 10.3
 set outa_m 11.1
 set outb_m 11.9
-set da_t 17.7
-set xa_t 18.5
-set outa_t 19.3
-set outb_t 20.1
-set xb_t 20.9
-set db_t 21.7
-set outa_e 27.3
-set outb_e 28.9
-set tail_e 37.2
-set vdiv_e 38.0
-set vref_e 38.8
-set tail_f 39.8
-set pbias_g 45.6
-set cs_g 46.4
+set da_t 19.74
+set xa_t 20.54
+set outa_t 21.34
+set outb_t 22.14
+set xb_t 22.94
+set db_t 23.74
+set outa_e 30.58
+set outb_e 32.18
+set tail_e 40.48
+set vdiv_e 41.28
+set vref_e 42.08
+set tail_f 43.08
+set pbias_g 48.88
+set cs_g 49.68
 
 # trunks, x in um
 set vss_x -1.5
@@ -108,13 +108,14 @@ set cs_x 12.0
 set outa_x 44.575
 set outb_x 72.575
 
-# common-source stage: W 6 L 1, rings down on vss_a
-set ycs [expr {$vss_a + 3.785}]
-set gate_y [expr {$ycs + 3.275}]
+# common-source stage: W 9 L 1, rings down on vss_a
+set wcs 9
+set ycs [expr {$vss_a + $wcs / 2.0 + 0.785}]
+set gate_y [expr {$ycs + $wcs / 2.0 + 0.275}]
 set mcs_x 37.575
 set mcd_x 79.575
-device nfet_01v8_lvt 6 1 1 $mcs_x $ycs XMCS
-device nfet_01v8_lvt 6 1 1 $mcd_x $ycs XMCD
+device nfet_01v8_lvt $wcs 1 1 $mcs_x $ycs XMCS
+device nfet_01v8_lvt $wcs 1 1 $mcd_x $ycs XMCD
 foreach cx [list $mcs_x $mcd_x] { ring_contacts [expr {$cx - 1.2}] [expr {$cx + 1.2}] $vss_a }
 hwire metal1 $vss_a $vss_x [expr {$mcd_x + 1.5}] 0.145
 # MCS: cs_out, gate outa, VSS
@@ -129,10 +130,10 @@ track $cs_m $cs_x [expr {$mcs_x + 0.645}]
 track $outa_m $mcs_x $outa_x
 track $outb_m $outb_x $mcd_x
 
-# load rows: diode W 2.9, cross W 3.025, each unit L 11
-set ld 2.9
-set lx 3.025
-set lu 11.0
+# load rows: diode W 4.1, cross W 4.265, each unit L 7.75
+set ld 4.1
+set lx 4.265
+set lu 7.75
 set sd [expr {$lu / 2 + 0.145}]
 set ring [expr {$lu / 2 + 0.8}]
 set gate_shift 1.5
@@ -236,7 +237,7 @@ track $outb_e 48.7 $outb_x
 
 # pbias units: W 2 L 1, rings up on vdd_f
 set yf [expr {$vdd_f - 1.83}]
-set names {XDF0 XML1 XML2 XMT1 XMT2 XMT3 XMT4 XMT5 XMT6 XMT7 XMT8 XMT9 XMT10 XDF1}
+set names {XDF0 XML1 XML2 XML3 XMT1 XMT2 XMT3 XMT4 XMT5 XMT6 XMT7 XMT8 XMT9 XMT10 XDF1}
 set units {}
 foreach name $names { lappend units $name [expr {21.5 + 4.46 * [llength $units] / 2}] }
 set last_x [lindex $units end-2]
@@ -259,7 +260,7 @@ foreach {name cx} [lrange $units 2 end-2] {
 }
 track $tail_f $tail_x [expr {$last_x + 0.645}]
 track $pbias_g $port_x $last_x
-track $cs_g $cs_x [expr {30.42 + 0.645}]
+track $cs_g $cs_x [expr {[dict get $units XML3] + 0.645}]
 
 # trunks
 vwire metal2 $vss_x $vss_a $vss_c 0.2
@@ -278,7 +279,7 @@ foreach y [list $cs_m $cs_g] { via2 $cs_x $y }
 # ports
 box ${vss_x}um 10um ${vss_x}um 10um
 label VSS FreeSans 0.1um 0 0 0 c metal2
-box ${vdd_x}um 40um ${vdd_x}um 40um
+box ${vdd_x}um 44um ${vdd_x}um 44um
 label VDD FreeSans 0.1um 0 0 0 c metal2
 box ${port_x}um ${vdiv_e}um ${port_x}um ${vdiv_e}um
 label vdiv FreeSans 0.1um 0 0 0 c metal3
