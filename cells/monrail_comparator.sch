@@ -62,7 +62,7 @@ C {lab_pin.sym} 1780 -850 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 1820 -820 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 1820 -850 0 1 {name=l40 lab=VDD}
 T {pbias unit copies, IC 0.45, 211 nA each at tt; L 1 because a low-VT copy at L 0.35 conducts with its gate at VDD at ff 85 C} 2020 -900 0 0 0.2 0.2 {}
-T {ten units: the pair current slews the loads' gates, and ten answer a step of 9 % of vref within 0.5 us at ss_cold (480 ns extracted, 550 ns with eight)} 2020 -870 0 0 0.2 0.2 {}
+T {ten units: the pair current slews the loads' gates, and ten answer a step of 9 % of vref within 0.5 us at ss_cold (475 ns extracted)} 2020 -870 0 0 0.2 0.2 {}
 T {at 1.40 V ss -40 C the tail sits at 1.20 V, leaving 0.2 V across a unit} 2020 -840 0 0 0.2 0.2 {}
 T {input pair, ABBA} -20 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -550 0 0 {name=MPA1 W=8 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
