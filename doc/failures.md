@@ -503,3 +503,35 @@ Gear integration five and reltol 1e-4 two. The command benches now run a deck
 again with its largest time step at a tenth, then a fortieth, of its print
 step when a node leaves the rails, and note the first attempt; all 30 seeds
 then passed on the first repeat.
+
+## Hysteresis lost at ff 85 °C to the pair's drain headroom
+
+With the loads at IC 16 the monitor's hysteresis was 39.0 mV at tt but
+25.0 mV at ff_hot (trim bench, schematics). The comparator's own bench hid
+it, because it biased pbias from an ideal 200 nA and ran at the corner's
+supply, while in the monitor the comparator trips near VDD = 1.54 V with the
+reference's loop current (230 nA at tt, 170 nA at ss_cold, 287 nA at ff_hot).
+The high side of the latch sat at 0.72 V, only 0.28 V under the tail, so the
+pair device on that side ran short of drain voltage and both trips came
+early: 0.2 V more drain headroom from an ideal level shift gave 9.1 mV of
+input hysteresis at ff_hot where the design had 6.3 mV, and 0.1 V less gave
+1.7 mV. A stronger pull-up or a narrower common-source device reached only
+7.0 to 7.6 mV and slowed the assertion. The loads now run at IC 8 with the
+same 64 µm² (W 4.1 and 4.265, two L 7.75 in series), the high side sits at
+0.60 V, and the monitor's hysteresis is 38.0, 36.6 and 35.3 mV at tt,
+ss_cold and ff_hot on the schematics. The comparator's bench now biases it
+from the reference cell, loads it with the deglitch cell and takes the trips
+at 1.54 V.
+
+## Larger loads slowed the comparator
+
+Loads of 1.3 times the area at IC 8 slowed the comparator's answer to the
+overdrive step from 394 to 555 ns at ss_cold, so the loads stay at 64 µm².
+
+## Decks run by hand disagreed with the sign-off runs
+
+A comparator deck run by hand gave 7.55 mV of input hysteresis where the
+sign-off run of the same deck gave 6.26 mV, and a false transient solution
+reproduced only under the sign-off command. The sign-off command starts
+ngspice with its own start-up file (`set ngbehavior=hsa` among others, from
+`SPICE_USERINIT_DIR`). Decks are now run by hand with that file.
