@@ -232,16 +232,27 @@ C {lab_pin.sym} 2020 630 0 1 {name=l163 lab=rt}
 C {lab_pin.sym} 2020 600 0 1 {name=l164 lab=VDD}
 T {IC 0.48, 226 nA, one tail unit, L 1 like the tail;
 leaves saturation with the tail of the comparator} 2040 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 720 0 0 {name=MP6 W=10.7 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 600 0 0 {name=MP11 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=l700 lab=rt}
+C {lab_pin.sym} 3280 600 0 0 {name=l701 lab=pbias}
+C {lab_pin.sym} 3320 630 0 1 {name=l702 lab=ready_n}
+C {lab_pin.sym} 3320 600 0 1 {name=l703 lab=VDD}
+T {steering, W 2 L 1 like MP5: with MP6 it is a pair on the
+replica's tail that compares pbias with vref. Off while the
+loop runs (pbias 0.6 V or more above vref); once the supply
+falls below about 1.0 V at ss -40 C, where the comparator's
+loads have no headroom, pbias drops under vref and the tail
+current goes into ready_n (20 to 30 nA at 0.7 V). At 0.7 V
+the resistor alone lifted ready_n too slowly for the clamp} 3340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 720 0 0 {name=MP6 W=3.2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 1 {name=l165 lab=rt}
 C {lab_pin.sym} 1980 720 0 0 {name=l166 lab=vref}
 C {lab_pin.sym} 2020 750 0 1 {name=l167 lab=rd}
 C {lab_pin.sym} 2020 720 0 1 {name=l168 lab=VDD}
-T {IC 1.1, 226 nA; an input device of the pair at vref,
-the same L 8 and current density as the pair, so it
-starves when the pair does. A side of the pair is W 16
-with half of N tail units, so W = 16 um x 2 / N: 10.7
-for the three units of today, 6.4 for five, 5.33 for six} 2040 700 0 0 0.2 0.2 {}
+T {IC 3.7, 226 nA; an input device of the pair at vref, at the
+pair's L 8 and current density, so it starves when the pair does.
+A side of the pair is W 16 on half of the ten tail units, so W 3.2
+for one; one finger, in the pair's model bin} 2040 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=MN9a W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 810 0 1 {name=l169 lab=rd}
 C {lab_pin.sym} 1680 840 0 0 {name=l170 lab=nb}
@@ -266,34 +277,37 @@ hysteresis that keeps ready_n high through a dip.
 A whole unit here left seeds that never released.
 Low-VT, so that it closes with ready_n at 0.45 V
 (VDD 0.7 V, ss -40 C)} 1940 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 840 0 0 {name=MN6 W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 840 0 0 {name=MN6 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 810 0 1 {name=l181 lab=rd}
 C {lab_pin.sym} 1980 840 0 0 {name=l182 lab=rd}
 C {lab_pin.sym} 2020 870 0 1 {name=l183 lab=rn}
 C {lab_pin.sym} 2020 840 0 1 {name=l184 lab=VSS}
-T {IC 0.82, 172 nA, diode; low-VT so that rd stays 0.2
-V below rt, L 2 for matching} 2040 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 840 0 0 {name=MN7a W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {IC 0.61, 172 nA, diode; low-VT so that rd stays 0.2
+V below rt. W 0.5 L 1: after a dip the charge on rd
+keeps the mirror sinking, so its gate area is kept small
+(at W 1 L 2 a 10 ns dip to 0.7 V asserted 0.3 us later
+at ss -40 C)} 2040 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 840 0 0 {name=MN7a W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 810 0 1 {name=l185 lab=ready_n}
 C {lab_pin.sym} 2280 840 0 0 {name=l186 lab=rd}
 C {lab_pin.sym} 2320 870 0 1 {name=l187 lab=rn}
 C {lab_pin.sym} 2320 840 0 1 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 840 0 0 {name=MN7b W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 840 0 0 {name=MN7b W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2480 810 0 1 {name=l189 lab=ready_n}
 C {lab_pin.sym} 2440 840 0 0 {name=l190 lab=rd}
 C {lab_pin.sym} 2480 870 0 1 {name=l191 lab=rn}
 C {lab_pin.sym} 2480 840 0 1 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 840 0 0 {name=MN7c W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 840 0 0 {name=MN7c W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2640 810 0 1 {name=l193 lab=ready_n}
 C {lab_pin.sym} 2600 840 0 0 {name=l194 lab=rd}
 C {lab_pin.sym} 2640 870 0 1 {name=l195 lab=rn}
 C {lab_pin.sym} 2640 840 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 840 0 0 {name=MN7d W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 840 0 0 {name=MN7d W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2800 810 0 1 {name=l197 lab=ready_n}
 C {lab_pin.sym} 2760 840 0 0 {name=l198 lab=rd}
 C {lab_pin.sym} 2800 870 0 1 {name=l199 lab=rn}
 C {lab_pin.sym} 2800 840 0 1 {name=l200 lab=VSS}
-T {IC 0.3; 8:1 with MN6, so the pull-up of the deglitch
+T {IC 0.5; 8:1 with MN6, so the pull-up of the deglitch
 cell (0.27 uA at tt) adds only a sixth of a unit to
 each trip point: ready_n falls once the replica exceeds
 about 0.7 unit and rises below about 0.4 unit} 2300 1080 0 0 0.2 0.2 {}
@@ -315,22 +329,22 @@ C {lab_pin.sym} 1720 1170 0 1 {name=l404 lab=rh3}
 C {lab_pin.sym} 1680 1200 0 0 {name=l405 lab=nb}
 C {lab_pin.sym} 1720 1230 0 1 {name=l406 lab=VSS}
 C {lab_pin.sym} 1720 1200 0 1 {name=l407 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1000 0 0 {name=MN7e W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1000 0 0 {name=MN7e W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 1 {name=l408 lab=ready_n}
 C {lab_pin.sym} 2280 1000 0 0 {name=l409 lab=rd}
 C {lab_pin.sym} 2320 1030 0 1 {name=l410 lab=rn}
 C {lab_pin.sym} 2320 1000 0 1 {name=l411 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 1000 0 0 {name=MN7f W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 1000 0 0 {name=MN7f W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2480 970 0 1 {name=l412 lab=ready_n}
 C {lab_pin.sym} 2440 1000 0 0 {name=l413 lab=rd}
 C {lab_pin.sym} 2480 1030 0 1 {name=l414 lab=rn}
 C {lab_pin.sym} 2480 1000 0 1 {name=l415 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 1000 0 0 {name=MN7g W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 1000 0 0 {name=MN7g W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2640 970 0 1 {name=l416 lab=ready_n}
 C {lab_pin.sym} 2600 1000 0 0 {name=l417 lab=rd}
 C {lab_pin.sym} 2640 1030 0 1 {name=l418 lab=rn}
 C {lab_pin.sym} 2640 1000 0 1 {name=l419 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 1000 0 0 {name=MN7h W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 1000 0 0 {name=MN7h W=0.5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2800 970 0 1 {name=l420 lab=ready_n}
 C {lab_pin.sym} 2760 1000 0 0 {name=l421 lab=rd}
 C {lab_pin.sym} 2800 1030 0 1 {name=l422 lab=rn}

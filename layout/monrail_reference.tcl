@@ -5,15 +5,17 @@
 # track per net, sources and drains rise to it on metal2 and gates on metal1.
 #   bias row     start-up chain MS1 MS2 MS6 MS7, cascode biases MPB3 MPB, pbias
 #                capacitor MP10, mirror row DP1 MP5 MP2 MP1 DP2, cascode MPC1,
-#                replica input MP6 (2 fingers of L 8) at the right end
+#                replica input MP6 (one finger of L 8) and the steering device
+#                MP11 at the right end
 #   feed row     cascodes MPC7 MPC8 MPC9, then the feeds of ns, nb2 and nb3 between
 #                dummies DP3 and DP4, each pair of series devices side by side
 #   first row    kick MS5, switches MS8 MS9, MNB3 and the loop cascode MNC2 at the
 #                left end, then DN1 MN4a MN1 MN4b DN2, follower sink MN5, cascode
 #                MNC4, cascode bias MNB1 MNB2, ncas capacitor MN19, ready mirror
 #                DN3 MN7a..d MN6 MN7e..h DN4
-#   loop row     MN2a..h (8 fingers), MS3a..c, stack MN9a..d in series order, MN10,
-#                switch MN8; bias resistor RB1..RB4 as one snake at the end
+#   loop row     MN2a..h (8 fingers), MS3a..c, bias resistor RB1..RB4 as one
+#                snake, then under the ready mirror the switch MN8, the stack
+#                MN9a..d in series order and MN10
 #   sink row     the units on ns between DN5 and DN6 (MN11a MN17a MN11b MN14a MN17b
 #                MN11c MN17c MN11d), then the second stage DN7 MN13a MN12 MN13b DN8
 #   output row   the output stage DN9 MN15a MN16 MN15b DN10, its cascode MNC5 and
@@ -36,10 +38,15 @@
 #   Dummies have gate, source and drain on their own rail.
 #
 # In every channel the tracks of VDD, pbias and pcas lie next to the row and the
-# VSS track between them and the other nets, with ready_n beside VSS. pbias must
-# see little wire to VSS: 10 to 20 fF there held it up after a supply step, and
-# vref stayed 5 mV off for microseconds. ready_n must see little of rd and rn,
-# which hold it back through the ready mirror.
+# VSS track between them and the other nets. pbias must see little wire to VSS:
+# 10 to 20 fF there held it up after a supply step, and vref stayed 5 mV off for
+# microseconds.
+#
+# The ready detector sits at the right end, away from the spines. rd is one metal2
+# line from MP6 through the mirror's gate bar down to MN9a, and ready_n one line
+# from MP11 down to MN10. Charge on rd keeps the mirror sinking after a dip: with
+# rd and ready_n on tracks across the cell (80 fF on rd, 16 fF between them) a
+# 10 ns dip to 0.7 V asserted after 3.3 us at ss -40 C, 1.3 us on the schematic.
 #
 # Every device comes from the kit's generator with its guard ring, which is
 # also its body tap. Units are the internal grid of 5 nm.
@@ -116,7 +123,8 @@ device MP2   pfet_01v8_lvt    {w 2 l 1 nf 1 topc 0 botc 1 viagt 100} 19177 -331
 device MP1   pfet_01v8_lvt    {w 2 l 1 nf 1 topc 0 botc 1 viagt 100} 19783 -331
 device DP2   pfet_01v8_lvt    {w 2 l 1 nf 1 topc 0 botc 1 viagt 100} 20389 -331
 device MPC1  pfet_01v8_lvt    {w 4 l 0.5 nf 2 topc 0 botc 1 viagt 100} 21024 -531
-device MP6   pfet_01v8_lvt    {w 5.35 l 8 nf 2 topc 0 botc 1 viagt 100} 23188 -666
+device MP6   pfet_01v8_lvt    {w 3.2 l 8 nf 1 topc 0 botc 1 viagt 100} 23718 -451
+device MP11  pfet_01v8_lvt    {w 2 l 1 nf 1 topc 0 botc 1 viagt 100} 25024 -331
 
 # feed row, rings on the VDD rail at the top
 device MPC7  pfet_01v8_lvt    {w 2 l 0.5 nf 1 topc 0 botc 1 viagt 100} 3473 -4533
@@ -147,22 +155,22 @@ device MNC4  nfet_01v8_lvt    {w 8 l 1 nf 1 topc 1 botc 0 viagb 100} 18337 -1087
 device MNB1  nfet_01v8_lvt    {w 0.84 l 4 nf 1 topc 1 botc 0 viagb 100} 19243 -11586
 device MNB2  nfet_01v8_lvt    {w 0.84 l 4 nf 1 topc 1 botc 0 viagb 100} 20449 -11586
 device MN19  nfet_01v8_lvt    {w 4 l 4 nf 1 topc 1 botc 0 viagb 100} 21655 -11270
-device DN3   nfet_01v8_lvt    {w 1 l 2 nf 1 topc 1 botc 0 viagb 100} 22661 -11570
-device MN7a  nfet_01v8_lvt    {w 1 l 2 nf 4 topc 1 botc 0 viagb 100} 24154 -11570
-device MN6   nfet_01v8_lvt    {w 1 l 2 nf 1 topc 1 botc 0 viagb 100} 25647 -11570
-device MN7e  nfet_01v8_lvt    {w 1 l 2 nf 4 topc 1 botc 0 viagb 100} 27140 -11570
-device DN4   nfet_01v8_lvt    {w 1 l 2 nf 1 topc 1 botc 0 viagb 100} 28633 -11570
+device DN3   nfet_01v8_lvt    {w 0.5 l 1 nf 1 topc 1 botc 0 viagb 100} 22561 -11620
+device MN7a  nfet_01v8_lvt    {w 0.5 l 1 nf 4 topc 1 botc 0 viagb 100} 23554 -11620
+device MN6   nfet_01v8_lvt    {w 0.5 l 1 nf 1 topc 1 botc 0 viagb 100} 24547 -11620
+device MN7e  nfet_01v8_lvt    {w 0.5 l 1 nf 4 topc 1 botc 0 viagb 100} 25540 -11620
+device DN4   nfet_01v8_lvt    {w 0.5 l 1 nf 1 topc 1 botc 0 viagb 100} 26533 -11620
 
 # loop row
 device MN2a  nfet_01v8        {w 4 l 2 nf 8 topc 1 botc 0 viagb 100} 5226 -15306
 device MS3a  nfet_01v8        {w 4 l 2 nf 3 topc 1 botc 0 viagb 100} 8093 -15306
-device MN9a  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 9357 -15306
-device MN9b  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 10163 -15306
-device MN9c  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 10969 -15306
-device MN9d  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 11775 -15306
-device MN10  nfet_01v8_lvt    {w 1 l 1 nf 1 topc 1 botc 0 viagb 100} 12481 -15606
-device MN8   nfet_01v8        {w 8 l 2 nf 4 topc 1 botc 0 viagb 100} 13874 -14906
 device RB    res_high_po_0p35 {l 10 nx 32 snake 1 viagb 100} 17745 -14719
+device MN8   nfet_01v8        {w 8 l 2 nf 4 topc 1 botc 0 viagb 100} 23283 -14906
+device MN9a  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 24776 -15306
+device MN9b  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 25582 -15306
+device MN9c  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 26388 -15306
+device MN9d  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 27194 -15306
+device MN10  nfet_01v8_lvt    {w 1 l 1 nf 1 topc 1 botc 0 viagb 100} 27900 -15606
 
 # sink and second-stage row
 device DN5   nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 3623 -18038
@@ -191,7 +199,7 @@ device MNC5  nfet_01v8_lvt    {w 8 l 0.5 nf 2 topc 1 botc 0 viagb 100} 11278 -20
 device MN18  nfet_01v8_lvt    {w 5 l 5 nf 1 topc 1 botc 0 viagb 100} 12313 -21080
 
 # one n-well under each p row
-wire nwell 3227 -1915 25013 53
+wire nwell 3227 -1915 25320 53
 wire nwell 3227 -5517 14095 -4149
 
 # VDD
@@ -225,7 +233,7 @@ wire metal3 480 -2142 20429 -2082
 wire metal3 480 -5744 13639 -5684
 wire metal3 480 -9524 18506 -9464
 wire metal3 480 -19634 11318 -19574
-wire metal1 480 -23 25080 23
+wire metal1 480 -23 25267 23
 via1 520 0
 wire metal1 480 -4225 14162 -4179
 via1 520 -4202
@@ -259,15 +267,15 @@ wire metal1 3427 -14905 7025 -14859
 gate_riser 5455 -14882 -12316
 wire metal1 7439 -14905 8747 -14859
 gate_riser 8093 -14882 -12316
-gate_riser 9357 -14882 -12316
-gate_riser 10163 -14882 -12316
-gate_riser 10969 -14882 -12316
-gate_riser 11775 -14882 -12316
-wire metal1 12991 -14105 14757 -14059
-gate_riser 14103 -14082 -12316
+wire metal1 22400 -14105 24166 -14059
+gate_riser 23512 -14082 -12316
+gate_riser 24776 -14882 -12316
+gate_riser 25582 -14882 -12316
+gate_riser 26388 -14882 -12316
+gate_riser 27194 -14882 -12316
 wire metal3 1760 -3572 21064 -3512
 wire metal3 1760 -7834 17671 -7774
-wire metal3 1760 -12346 14143 -12286
+wire metal3 1760 -12346 27234 -12286
 wire metal2 1770 -12356 1830 -3502
 via2 1800 -3542
 via2 1800 -7804
@@ -346,6 +354,7 @@ wire metal1 19081 -582 19329 -536
 wire metal1 19283 -536 19329 -495
 gate_riser 19177 -559 -2242
 gate_riser 19783 -559 -2242
+gate_riser 25024 -559 -2242
 gate_riser 6247 -4901 -5844
 gate_riser 7253 -4901 -5844
 wire metal1 7963 -4884 9213 -4838
@@ -356,7 +365,7 @@ gate_riser 11587 -5361 -5844
 gate_riser 12593 -5361 -5844
 drain_riser 3652 -11653 -9364
 drain_riser 6276 -10937 -9364
-wire metal3 160 -2272 19823 -2212
+wire metal3 160 -2272 25064 -2212
 wire metal3 160 -5874 12633 -5814
 wire metal3 160 -9394 6316 -9334
 wire metal2 170 -9404 230 -2202
@@ -366,9 +375,9 @@ via2 200 -9364
 
 # rt
 drain_riser 18700 -459 -2892
-drain_riser 21530 -1129 -2892
-drain_riser 24846 -1129 -2892
-wire metal3 18660 -2922 24886 -2862
+drain_riser 22889 -699 -2892
+drain_riser 24895 -459 -2892
+wire metal3 18660 -2922 24935 -2862
 
 # p1
 drain_riser 19912 -459 -3022
@@ -377,26 +386,15 @@ drain_riser 21182 -859 -3022
 wire metal3 19872 -3052 21222 -2992
 
 # rd
-drain_riser 23188 -1129 -3412
-wire metal1 23271 -11469 25037 -11423
-gate_riser 24383 -11446 -8844
-wire metal1 25451 -11469 25899 -11423
-wire metal1 25853 -11501 25899 -11469
-gate_riser 25647 -11446 -8844
-wire metal1 26257 -11469 28023 -11423
-gate_riser 27369 -11446 -8844
-drain_riser 9586 -14973 -12706
-wire metal3 960 -3442 23228 -3382
-wire metal3 960 -8874 27409 -8814
-wire metal3 960 -12736 9626 -12676
-wire metal2 970 -12746 1030 -3372
-via2 1000 -3412
-via2 1000 -8844
-via2 1000 -12706
+via1 24547 -699
+wire metal2 24517 -14973 24577 -699
+wire metal1 23071 -11569 26023 -11523
+wire metal1 24653 -11601 24699 -11569
+via1 24547 -11546
+via1 24547 -14973
 
 # vref
-wire metal1 21563 -1252 24813 -1206
-gate_riser 24017 -1229 -3802
+gate_riser 23718 -799 -3802
 drain_riser 4864 -11653 -7674
 drain_riser 5464 -17705 -16222
 drain_riser 7882 -17705 -16222
@@ -406,7 +404,7 @@ drain_riser 6438 -21107 -19084
 drain_riser 6954 -21107 -19084
 drain_riser 7470 -21107 -19084
 drain_riser 7986 -21107 -19084
-wire metal3 1600 -3832 24057 -3772
+wire metal3 1600 -3832 23758 -3772
 wire metal3 1600 -7704 4904 -7644
 wire metal3 1600 -16252 9534 -16192
 wire metal3 1600 -19114 8026 -19054
@@ -520,20 +518,20 @@ wire metal1 19997 -11796 20043 -11701
 wire metal1 21203 -11796 21249 -11701
 wire metal1 22061 -11796 22107 -11701
 wire metal1 22409 -11796 22455 -11701
-wire metal1 22867 -11796 22913 -11701
-gate_riser 22661 -11446 -9104
-wire metal1 28381 -11796 28427 -11701
-wire metal1 28839 -11796 28885 -11701
-gate_riser 28633 -11446 -9104
+wire metal1 22667 -11796 22713 -11701
+gate_riser 22561 -11546 -9104
+wire metal1 26381 -11796 26427 -11701
+wire metal1 26639 -11796 26685 -11701
+gate_riser 26533 -11546 -9104
 wire metal1 7383 -15832 7429 -15737
 wire metal1 8299 -15832 8345 -15737
-wire metal1 11523 -15832 11569 -15737
-wire metal1 12329 -15832 12375 -15737
-wire metal1 12935 -15832 12981 -15737
-wire metal1 13851 -15832 13897 -15737
-wire metal1 14767 -15832 14813 -15737
 head 20318 -15502
 wire metal1 20288 -15855 20348 -15379
+wire metal1 22344 -15832 22390 -15737
+wire metal1 23260 -15832 23306 -15737
+wire metal1 24176 -15832 24222 -15737
+wire metal1 27400 -15832 27446 -15737
+wire metal1 28006 -15832 28052 -15737
 wire metal1 3371 -18564 3417 -18469
 wire metal1 3829 -18564 3875 -18469
 gate_riser 3623 -17614 -17262
@@ -561,13 +559,13 @@ wire metal1 11761 -21706 11807 -21611
 wire metal1 12819 -21706 12865 -21611
 wire metal3 640 -3182 25120 -3122
 wire metal3 640 -6914 14202 -6854
-wire metal3 640 -9134 29136 -9074
+wire metal3 640 -9134 26573 -9074
 wire metal3 640 -13386 20626 -13326
 wire metal3 640 -17292 21302 -17232
 wire metal3 640 -19504 13116 -19444
-wire metal1 640 -11819 29096 -11773
+wire metal1 640 -11819 26776 -11773
 via1 680 -11796
-wire metal1 640 -15855 20586 -15809
+wire metal1 640 -15855 28143 -15809
 via1 680 -15832
 wire metal1 640 -18587 21262 -18541
 via1 680 -18564
@@ -636,32 +634,30 @@ gate_riser 20449 -11478 -8454
 wire metal3 18774 -8484 20489 -8424
 
 # rn
-drain_riser 23238 -11537 -8714
-drain_riser 24154 -11537 -8714
-drain_riser 25070 -11537 -8714
-drain_riser 25418 -11537 -8714
-drain_riser 26224 -11537 -8714
-drain_riser 27140 -11537 -8714
-drain_riser 28056 -11537 -8714
-drain_riser 13416 -14173 -13096
-drain_riser 14332 -14173 -13096
-wire metal3 1120 -8744 28096 -8684
-wire metal3 1120 -13126 14372 -13066
-wire metal2 1130 -13136 1190 -8674
-via2 1160 -8714
-via2 1160 -13096
+drain_riser 23038 -11637 -8714
+drain_riser 23554 -11637 -8714
+drain_riser 24070 -11637 -8714
+drain_riser 24418 -11637 -8714
+drain_riser 25024 -11637 -8714
+drain_riser 25540 -11637 -8714
+drain_riser 26056 -11637 -8714
+drain_riser 22825 -14173 -8714
+drain_riser 23741 -14173 -13096
+wire metal3 22785 -8744 26096 -8684
+wire metal3 22785 -13126 23781 -13066
+via2 22825 -13096
 
 # ready_n
-drain_riser 23696 -11537 -8974
-drain_riser 24612 -11537 -8974
-drain_riser 26682 -11537 -8974
-drain_riser 27598 -11537 -8974
-gate_riser 12481 -15482 -13226
-wire metal3 800 -9004 27638 -8944
-wire metal3 800 -13256 12521 -13196
-wire metal2 810 -13266 870 -8934
-via2 840 -8974
-via2 840 -13226
+drain_riser 23296 -11637 -8974
+drain_riser 23812 -11637 -8974
+drain_riser 25282 -11637 -8974
+drain_riser 25798 -11637 -8974
+drain_riser 25153 -459 -13226
+via2 25153 -8974
+gate_riser 27900 -15482 -13226
+wire metal3 23256 -9004 25838 -8944
+wire metal3 25118 -9009 25317 -8939
+wire metal3 25113 -13256 27940 -13196
 
 # rs
 drain_riser 3394 -14973 -12056
@@ -674,20 +670,20 @@ gate_riser 15172 -15502 -12056
 wire metal3 3354 -12086 15212 -12026
 
 # rh1
-drain_riser 9128 -14973 -12576
-drain_riser 10392 -14973 -12576
-wire metal3 9088 -12606 10432 -12546
+drain_riser 25005 -14973 -12576
+drain_riser 25353 -14973 -12576
+wire metal3 24965 -12606 25393 -12546
 
 # rh
-drain_riser 9934 -14973 -12836
-drain_riser 11198 -14973 -12836
-drain_riser 12610 -15573 -12836
-wire metal3 9894 -12866 12650 -12806
+drain_riser 25811 -14973 -12836
+drain_riser 26159 -14973 -12836
+drain_riser 27771 -15573 -12836
+wire metal3 25771 -12866 27811 -12806
 
 # rh3
-drain_riser 10740 -14973 -12966
-drain_riser 12004 -14973 -12966
-wire metal3 10700 -12996 12044 -12936
+drain_riser 26617 -14973 -12966
+drain_riser 26965 -14973 -12966
+wire metal3 26577 -12996 27005 -12936
 
 # n11a
 drain_riser 4200 -17705 -16872
@@ -737,7 +733,7 @@ port_label VDD metal1 720 0
 port_label VSS metal1 880 -21706
 port_label vref metal2 1640 -11378
 port_label pbias metal2 200 -5738
-port_label ready_n metal2 840 -11035
+port_label ready_n metal2 25153 -6000
 
 drc check
 drc catchup
