@@ -71,13 +71,14 @@ BIAS_RESISTOR = 294e3
 
 
 def startup(folder):
+    """Both ramps ran on one monitor Xdut, one after the other."""
     worst = None
-    for ramp, ramp_end, vdd_name in (("fast", 100e-6, "v(VDDF)"), ("slow", 10e-3, "v(VDDS)")):
-        vectors = [vdd_name, f"v(x{ramp}.vref)", f"v(x{ramp}.xref.rs)"]
-        vectors += [net for net in top_nets(f"x{ramp}") if net not in vectors]
+    for ramp, ramp_end in (("fast", 100e-6), ("slow", 10e-3)):
+        vectors = ["v(VDD)", "v(xdut.vref)", "v(xdut.xref.rs)"]
+        vectors += [net for net in top_nets("xdut") if net not in vectors]
         data = checked_data(folder, f"startup_{ramp}.dat", vectors)
-        time, vdd, vref = data["time"], data[vdd_name], data[f"v(x{ramp}.vref)"]
-        loop_current = data[f"v(x{ramp}.xref.rs)"] / BIAS_RESISTOR
+        time, vdd, vref = data["time"], data["v(VDD)"], data["v(xdut.vref)"]
+        loop_current = data["v(xdut.xref.rs)"] / BIAS_RESISTOR
         settled = vref[-1]
         if not VREF_WINDOW[0] <= settled <= VREF_WINDOW[1]:
             raise measure.MeasureError(f"settled vref {settled:.4f} V outside its window on the {ramp} ramp")
@@ -93,14 +94,15 @@ def startup(folder):
 
 def rails(folder):
     """The rail check alone, for a block deck that measures in ngspice and
-    writes every node it saves to rails.dat."""
-    path = folder / "rails.dat"
-    if not path.is_file():
-        raise SimulationError(f"no data written: {path.name}")
-    names = path.read_text().split("\n", 1)[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise SimulationError(f"{path.name} has no header of vector names")
-    checked_data(folder, path.name, names[1:])
+    writes every node it saves to rails.dat, or to one rails_*.dat a transient."""
+    paths = sorted(folder.glob("rails*.dat"))
+    if not paths:
+        raise SimulationError("no data written: rails.dat")
+    for path in paths:
+        names = path.read_text().split("\n", 1)[0].split()
+        if len(names) < 2 or names[0] != "time":
+            raise SimulationError(f"{path.name} has no header of vector names")
+        checked_data(folder, path.name, names[1:])
 
 
 BENCHES = {"cycle": cycle, "current": current, "supply": supply, "startup": startup, "rails": rails}

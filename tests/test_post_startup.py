@@ -17,13 +17,12 @@ def write_ramp(folder, ramp, settle_at, ramp_end, hold):
     vdd = np.minimum(time / ramp_end, 1.0) * 1.8
     vref = np.where(vdd < settle_at, 0.9 * vdd, 0.42)
     rs = np.full_like(time, 170e-9 * post.BIAS_RESISTOR)
-    vdd_name = "v(VDDF)" if ramp == "fast" else "v(VDDS)"
     # the other top nets of the monitor, inside the rails
-    others = [net for net in post.top_nets(f"x{ramp}") if net != f"v(x{ramp}.vref)"]
-    lines = [f"time {vdd_name} v(x{ramp}.vref) v(x{ramp}.xref.rs) " + " ".join(others)]
+    others = [net for net in post.top_nets("xdut") if net != "v(xdut.vref)"]
+    lines = ["time v(VDD) v(xdut.vref) v(xdut.xref.rs) " + " ".join(others)]
     lines += [f"{t:.9e} {a:.9e} {b:.9e} {c:.9e}" + " 0.5" * len(others) for t, a, b, c in zip(time, vdd, vref, rs)]
     (folder / f"startup_{ramp}.dat").write_text("\n".join(lines) + "\n")
-    (folder / "run.sp").write_text("monrail startup case\nVfast a 0 PWL(0 0 100u 1.8)\nVslow b 0 PWL(0 0 10m 1.8)\n")
+    (folder / "run.sp").write_text("monrail startup case\nVsupply a 0 PWL(0 0 100u 1.8 300u 1.8)\n")
 
 
 def figure(capsys):

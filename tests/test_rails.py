@@ -127,6 +127,22 @@ def test_rails_of_a_block_deck_reads_every_vector_it_wrote(tmp_path):
         post.rails(tmp_path)
 
 
+def test_rails_of_a_block_deck_checks_each_transient_and_needs_one(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    header = "time v(vdd) v(vref) v(ready_n)"
+    good = [header, "0 0 0 0", "1e-6 1.98 0.42 0", "2e-6 1.98 0.42 0"]
+    (tmp_path / "rails_step.dat").write_text("\n".join(good) + "\n")
+    (tmp_path / "rails_line.dat").write_text("\n".join(good[:-1] + ["2e-6 1.98 0.42 2.6"]) + "\n")
+    with pytest.raises(monitor.SimulationError, match=r"rails_line.dat: .*v\(ready_n\) reaches 2.6"):
+        post.rails(tmp_path)
+    (tmp_path / "rails_line.dat").write_text("\n".join(good) + "\n")
+    post.rails(tmp_path)
+    for path in tmp_path.glob("rails*.dat"):
+        path.unlink()
+    with pytest.raises(monitor.SimulationError, match="no data written"):
+        post.rails(tmp_path)
+
+
 def test_smaller_steps_keep_the_transient_and_shrink_its_largest_step():
     steps = list(monitor.smaller_steps("tran 0.5u 3.42e-4 uic"))
     assert steps == ["tran 0.5u 3.42e-4 uic", "tran 0.5u 3.42e-4 0 5e-08 uic", "tran 0.5u 3.42e-4 0 1.25e-08 uic"]

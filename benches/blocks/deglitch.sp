@@ -8,18 +8,19 @@ monrail deglitch block testbench
 vsupply vsource 0 pwl(0 0 10u {vdd} 40u {vdd})
 rsupply vsource vdd 10
 
-* cs_out from a copy of the comparator's common-source stage: two pbias units
-* against the W 6, L 1 sink, whose gate steps up at 20 us and back at 25 us
+* cs_out from a copy of the comparator's common-source stage: three pbias units
+* against the W 9, L 1 sink, whose gate steps up at 20 us and back at 25 us
 ibias pbias 0 200n
 xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload1 cs_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 cs_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink cs_out outa 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload3 cs_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink cs_out outa 0 0 sky130_fd_pr__nfet_01v8_lvt W=9 L=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 voutput outa_source 0 pwl(0 0 20u 0 20.01u {vdd} 25u {vdd} 25.01u 0)
 routput outa_source outa 100k
 
 * ready_n held low by one ready mirror unit of the reference until 32 us
-xready ready_n ready_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready ready_n ready_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vready ready_source 0 pwl(0 {vdd} 32u {vdd} 32.01u 0)
 rready ready_source ready_gate 100k
 

@@ -64,8 +64,12 @@ set num_threads=1
 save vdd vref ready_n vmeasure#branch check recover xdut.rs
 let failed = 0
 
-* the step, on steps of at most 5 ns
+* the step, on steps of at most 5 ns; every saved circuit node within the
+* rails, checked by post.py rails
 tran 1n 70u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata rails_step.dat v(vdd) v(vref) v(ready_n) v(xdut.rs)
 
 meas tran check_settled avg v(recover) from=68u to=69.9u
 let check_error = abs(v(recover) - check_settled)
@@ -114,6 +118,7 @@ end
 * the supply line, plateaus and operating level; at steps of 1 us the pull-up of
 * ready_n fell into a false state near -0.9 V at ss -40 C, so steps stay at 200 ns
 tran 100n 770u 0 200n
+wrdata rails_line.dat v(vdd) v(vref) v(ready_n) v(xdut.rs)
 
 meas tran check_low find v(check) at=245u
 meas tran check_high find v(check) at=545u
