@@ -79,8 +79,14 @@ def highest_source(deck):
 
 # ngspice can jump to a false solution of the res_xhigh_po body within one time step,
 # where its voltage coefficient turns the resistance negative at hundreds of volts; a
-# deck that lands there is run again with a smaller largest step
+# deck that lands there, or aborts on a vanishing time step on its way there, is run
+# again with a smaller largest step
 RETRY_STEP_FRACTIONS = (10, 40)
+
+
+def timestep_abort(log_text):
+    """True when ngspice gave up a transient because its time step vanished."""
+    return bool(re.search(r"^doAnalyses: TRAN:\s+Timestep too small", log_text, re.M))
 
 
 def smaller_steps(analysis):
@@ -204,6 +210,10 @@ class Bench:
                 result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
                                         stdout=stream, stderr=subprocess.STDOUT)
             text = log.read_text(errors="replace")
+            if timestep_abort(text):
+                failure = f"{path.name}: time step too small, see {log.name}"
+                note(f"{failure} ({analysis}); a false solution of the simulator")
+                continue
             if result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", text, re.M):
                 raise SimulationError(f"ngspice failed on {path.name}, see {log.name}")
             values = read_wrdata(data, vectors)

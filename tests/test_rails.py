@@ -143,6 +143,16 @@ def test_rails_of_a_block_deck_checks_each_transient_and_needs_one(tmp_path):
         post.rails(tmp_path)
 
 
+def test_a_vanishing_time_step_is_told_from_other_failures():
+    abort = ("Operating point simulation skipped by 'uic',\n"
+             "doAnalyses: TRAN:  Timestep too small; time = 0.000247105, timestep = 6.25e-19: "
+             "trouble with node \"m.xdut.xref.x62.msky130_fd_pr__nfet_01v8_lvt#drain\"\n\n"
+             "tran simulation(s) aborted\n")
+    assert monitor.timestep_abort(abort)
+    assert not monitor.timestep_abort("Error: unknown subckt: xdut monrail\nsimulation(s) aborted\n")
+    assert not monitor.timestep_abort("")
+
+
 def test_smaller_steps_keep_the_transient_and_shrink_its_largest_step():
     steps = list(monitor.smaller_steps("tran 0.5u 3.42e-4 uic"))
     assert steps == ["tran 0.5u 3.42e-4 uic", "tran 0.5u 3.42e-4 0 5e-08 uic", "tran 0.5u 3.42e-4 0 1.25e-08 uic"]
