@@ -46,7 +46,7 @@ corners: netlist layout
 MC_SAMPLES ?= 100
 
 mc: netlist layout
-	signoff sim $(CONFIG) trim --corner tt --samples $(MC_SAMPLES) --out build/signoff/mc; \
+	signoff sim $(CONFIG) trim --corner tt --samples $(MC_SAMPLES) --out build/signoff/mc $(JOBS); \
 	status=$$?; $(PYTHON) benches/mc_summary.py build/signoff/mc > build/signoff/mc/summary.md || status=1; \
 	cat build/signoff/mc/summary.md; exit $$status
 

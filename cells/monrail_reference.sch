@@ -219,10 +219,20 @@ floats near VDD while the loop is off} 2740 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -380 0 0 {name=MS9 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -410 0 1 {name=l424 lab=vref}
 C {lab_pin.sym} 3080 -380 0 0 {name=l425 lab=st}
-C {lab_pin.sym} 3120 -350 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 3120 -350 0 1 {name=l426 lab=vclamp}
 C {lab_pin.sym} 3120 -380 0 1 {name=l427 lab=VSS}
 T {switch; drains vref during the kick, because the
 pair's gate capacitance lifts it with VDD while the loop is off} 3140 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -240 0 0 {name=MS10 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -270 0 1 {name=l704 lab=vclamp}
+C {lab_pin.sym} 3080 -240 0 0 {name=l705 lab=vclamp}
+C {lab_pin.sym} 3120 -210 0 1 {name=l706 lab=VSS}
+C {lab_pin.sym} 3120 -240 0 1 {name=l707 lab=VSS}
+T {diode under MS9: the kick holds vref a VGS up, above vdiv,
+so the comparator reads the supply as low until the loop
+has settled. Drained to VSS, vref rose through vdiv after
+the kick and RST_N was released for 0.18 us at VDD = 1.09 V
+on the 100 us ramp at tt (extracted)} 3140 -200 0 0 0.2 0.2 {}
 T {ready detector: the replica current against a
 quarter of a loop unit} 2000 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MP5 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -13,7 +13,8 @@
 #                left end, then DN1 MN4a MN1 MN4b DN2, follower sink MN5, cascode
 #                MNC4, cascode bias MNB1 MNB2, ncas capacitor MN19, ready mirror
 #                DN3 MN7a..d MN6 MN7e..h DN4
-#   loop row     MN2a..h (8 fingers), MS3a..c, bias resistor RB1..RB4 as one
+#   loop row     MN2a..h (8 fingers), MS3a..c, the diode MS10 under the kick
+#                switch MS9, bias resistor RB1..RB4 as one
 #                snake, then under the ready mirror the switch MN8, the stack
 #                MN9a..d in series order and MN10
 #   sink row     the units on ns between DN5 and DN6 (MN11a MN17a MN11b MN14a MN17b
@@ -171,6 +172,7 @@ device MN9b  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 25582 -1530
 device MN9c  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 26388 -15306
 device MN9d  nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 27194 -15306
 device MN10  nfet_01v8_lvt    {w 1 l 1 nf 1 topc 1 botc 0 viagb 100} 27900 -15606
+device MS10  nfet_01v8        {w 0.42 l 1 nf 1 topc 1 botc 0 viagb 100} 9800 -15664
 
 # sink and second-stage row
 device DN5   nfet_01v8        {w 4 l 2 nf 1 topc 1 botc 0 viagb 100} 3623 -18038
@@ -504,7 +506,6 @@ wire metal3 11876 -6784 12304 -6724
 # VSS
 wire metal1 3371 -11796 3417 -11701
 wire metal1 3977 -11796 4023 -11701
-wire metal1 4583 -11796 4629 -11701
 wire metal1 5189 -11796 5235 -11701
 wire metal1 6601 -11796 6647 -11701
 wire metal1 7459 -11796 7505 -11701
@@ -727,6 +728,14 @@ drain_riser 8244 -21107 -19214
 drain_riser 11120 -20047 -19214
 drain_riser 11436 -20047 -19214
 wire metal3 6140 -19244 11476 -19184
+
+# vclamp: the source of MS9 down to the diode MS10 in the loop row
+drain_riser 4606 -11653 -12700
+drain_riser 9671 -15689 -12700
+gate_riser 9800 -15598 -12700
+wire metal3 4576 -12730 9835 -12670
+wire metal3 9636 -12735 9835 -12665
+wire metal1 9906 -15832 9952 -15737
 
 # ports
 port_label VDD metal1 720 0

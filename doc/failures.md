@@ -535,3 +535,38 @@ sign-off run of the same deck gave 6.26 mV, and a false transient solution
 reproduced only under the sign-off command. The sign-off command starts
 ngspice with its own start-up file (`set ngbehavior=hsa` among others, from
 `SPICE_USERINIT_DIR`). Decks are now run by hand with that file.
+
+## The same false solution aborted a run on a vanishing time step
+
+In a sign-off run of the models configuration, seed 7 of ss at 85 °C printed
+no threshold: on the way back up at 1.60 V, ready_n had reached 309 kV and
+ngspice gave up with a time step of 6e-19 s, so the run failed before the
+rail check could see it. CI's run of the same commit also failed the spec
+check of that configuration; its log does not name the row. A deck that
+aborts on a vanishing time step now takes the same repeats with smaller
+steps as one that leaves the rails. The same deck with its largest step at a
+tenth of the print step ran through with every node inside the rails.
+
+## The ready replica stayed on at 0.7 V
+
+With the raised reference, the extracted dip to 0.7 V took 3.29 µs to assert
+at ss_cold (10 ns fall) and 3.78 µs with a 1 µs fall, against 1.33 and
+1.95 µs on the schematics. At 0.7 V and −40 °C the bias loop keeps running
+and vref falls to about 0.21 V, so the replica's input device sees more
+gate drive than at 1.8 V and keeps conducting, while the comparator is
+already dead because its loads have no headroom. rd then discharges over
+3.5 µs through the wide mirror's gates and the wiring of the old track, and
+ready_n rises through its 6.6 MΩ at about 0.2 V/µs. The replica input MP6
+is now at the pair's density (W 3.2 for ten tail units, where it was
+W 10.7), the ready mirror is W 0.5 L 1 so that rd holds less charge, and a
+steering device MP11 on the replica's tail sends its current into ready_n
+once pbias falls below vref, which happens only when the supply is too low
+for the comparator. The detector sits at the right end of the reference
+layout with rd and ready_n on short lines. The extracted dips at ss_cold now
+assert after 1.01 µs (10 ns fall) and 1.47 µs (1 µs fall), and the sag to
+0.9 V after 1.29 µs. What remains is the sag to 1.4 V, which passes
+through the comparator: 2.02 µs at ss_cold. During its 1 µs fall vref sags
+by 17 mV, because the pair's gate capacitance to the falling tail draws
+about 0.3 µA from output followers that run at 353 nA, and the latch then
+needs about 0.8 µs after the crossing. Raising the follower current would
+lower vref by about 20 mV and cost 0.35 µA, so it was not done here.
