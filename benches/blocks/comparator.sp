@@ -43,7 +43,9 @@ vcheck_step check_step 0 pwl(0 {vdd} 430u {vdd} 430.01u 1.4 430.49u 0)
 .control
 set num_threads=1
 save vdd cs_out vdiv vref ready_n vmeasure#branch check_ramp check_out check_step
-tran 20n 440u 0 100n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 20n 440u 0 100n uic
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale

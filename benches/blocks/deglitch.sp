@@ -40,7 +40,9 @@ ccheck check 0 2p
 .control
 set num_threads=1
 save vdd cs_out filt ready_n check_drive check
-tran 1n 40u 0 5n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 1n 40u 0 5n uic
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale

@@ -46,7 +46,9 @@ ccheck check 0 1p
 .control
 set num_threads=1
 save vdd vdiv0 vdiv15 vdiv16 vdiv31 check
-tran 1n 24u 0 10n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 1n 24u 0 10n uic
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale

@@ -27,7 +27,9 @@ vcheck_out check_out 0 pwl(0 0 115u 0 115.01u 1 215u 1 215.01u 0)
 .control
 set num_threads=1
 save vdd filt rst_n check_ramp check_out
-tran 10n 265u 0 50n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 10n 265u 0 50n uic
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale

@@ -30,7 +30,9 @@ vcheck_out check_out 0 pwl(0 0 2u 0.1 3u 0.03 6u 0.18 7u 0.07 10u 0.1 120u 0.1)
 .control
 set num_threads=1
 save vdd1 vdd10 vdd100 rst_n1 rst_n10 rst_n100 filt1 filt10 filt100 check_vdd check_out
-tran 10n 120u 0 20n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 10n 120u 0 20n uic
 
 * every saved circuit node within the rails, checked by post.py rails
 set wr_singlescale

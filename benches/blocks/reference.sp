@@ -66,7 +66,9 @@ let failed = 0
 
 * the step, on steps of at most 5 ns; every saved circuit node within the
 * rails, checked by post.py rails
-tran 1n 70u 0 5n
+* uic: every node starts at 0 V with the supply, so no operating point (and no
+* false one) is solved
+tran 1n 70u 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata rails_step.dat v(vdd) v(vref) v(ready_n) v(xdut.rs)
@@ -117,7 +119,7 @@ end
 
 * the supply line, plateaus and operating level; at steps of 1 us the pull-up of
 * ready_n fell into a false state near -0.9 V at ss -40 C, so steps stay at 200 ns
-tran 100n 770u 0 200n
+tran 100n 770u 0 200n uic
 wrdata rails_line.dat v(vdd) v(vref) v(ready_n) v(xdut.rs)
 
 meas tran check_low find v(check) at=245u

@@ -570,3 +570,25 @@ by 17 mV, because the pair's gate capacitance to the falling tail draws
 about 0.3 µA from output followers that run at 353 nA, and the latch then
 needs about 0.8 µs after the crossing. Raising the follower current would
 lower vref by about 20 mV and cost 0.35 µA, so it was not done here.
+
+## RST_N released for 0.18 µs during power-up
+
+With the faster ready detector, the extracted monitor at tt released RST_N
+for 0.18 µs at VDD = 1.09 V on the 100 µs ramp (hold_slow −486 mV). The
+start-up kick drained vref to VSS through MS9, so vref climbed back through
+vdiv after the kick, and for about 0.4 µs the comparator read the supply as
+good. The detector, whose mirror is now a quarter of the gate area, let
+ready_n fall within that window and the clamp released filt. MS9 now drains
+vref through a standard-VT diode MS10, which holds vref near one VGS above
+VSS during the kick, above vdiv, so vref settles from above. On the
+extracted netlist edited the same way, hold_slow became 69.7, 79.5 and
+62.6 mV at tt, ss_cold and ff_hot and the startup row at ss_cold 1.206 V;
+a low-VT diode gave the same figures within 0.2 mV.
+
+## A block bench solved a false operating point at VDD = 0
+
+With the new reference in its bias, the comparator's block bench at tt
+started from an operating point with cs_out at −0.90 V while every source
+was at 0 V, and the rail check failed the run. The block benches ramp their
+supply from 0 V, so their transients now start with uic, as the
+whole-monitor benches do.
