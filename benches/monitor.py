@@ -301,6 +301,7 @@ def run(main):
 # threshold search on slow ramps; rates in V/s
 FAST = 10e3
 SLOW = 1e3
+RETURN_SPAN = 0.14
 SAVED = ["v(VDD)", "v(RST_N)"]
 
 
@@ -340,9 +341,9 @@ def fine_thresholds(bench, code, guess, temp=None, name="fine", window=0.04, dut
     points.append((t, start))
     t_bottom = t + ramp(start, bottom, SLOW)
     points.append((t_bottom, bottom))
-    # the way back covers at least 200 mV above the bottom, so a die whose
-    # hysteresis lies far outside its limits still gives both thresholds
-    top = min(max(start + 2 * window, bottom + 0.2), 1.8)
+    # the way back covers 140 mV above the bottom, so a die with twice the
+    # largest hysteresis allowed still gives both thresholds
+    top = min(bottom + RETURN_SPAN, 1.8)
     end = t_bottom + ramp(bottom, top, SLOW)
     points.append((end, top))
     device = (dut or monitor)(code)
