@@ -32,19 +32,22 @@ benches of the whole monitor, at two crossings that the specification's
 three corners leave out: ss at −40 °C and 1.65 V with the resistors and
 capacitors low, and ff at 85 °C at the lowest supply, 1.65 V, with the
 resistors and capacitors high. Every cell is on its schematic here. Run of
-2026-12-25 on the same circuit (`signoff run benches/crossings.toml`).
+2026-12-26 (`signoff run benches/crossings.toml -j 3`, out folder
+build/signoff/crossings).
 
 | figure | limit | ss_cold_rc_low | ff_hot_low_supply |
 |---|---|---|---|
-| vref of the reference alone (V) | 0.13 to 0.16 | 0.1386 | 0.1449 |
-| vref line sensitivity (mV/V) | ≤ 3 | 0.34 | 0.32 |
-| input hysteresis of the comparator alone (mV) | 1.8 to 4.6 | 2.84 | 2.43 |
+| vref of the reference alone (V) | 0.40 to 0.44 | 0.4346 | 0.4063 |
+| vref line sensitivity (mV/V) | ≤ 3 | 1.30 | 2.07 |
+| vref recovery after the step to 1.40 V (µs) | ≤ 0.2 | 0.082 | 0.125 |
+| input hysteresis of the comparator alone (mV) | 6.2 to 12.7 | 9.32 | 9.45 |
 | largest trim step (%) | ≤ 0.8 | 0.785 | 0.781 |
 | trim span (%) | ≥ 12 | 12.01 | 12.07 |
-| function, falling threshold at code 00000 (V) | 1.380 to 1.725 | 1.550 | 1.624 |
-| assert_time (µs) | ≤ 2 | 0.94 | 0.94 |
-| RST_N / VDD of the output block at VDD = 0.9 V with filt low | ≤ 0.2 | 7.1e-9 | 1.5e-8 |
+| function, falling threshold at code 00000 (V) | 1.380 to 1.725 | 1.605 | 1.499 |
+| assert_time (µs) | ≤ 2 | 0.76 | 0.82 |
+| RST_N / VDD of the output block at VDD = 0.9 V with filt low | ≤ 0.2 | 3.1e-9 | 8.3e-9 |
+| highest RST_N / VDD of the output block from VDD = 0.4 V, one kit inverter as its load | ≤ 0.2 | 0.075 | 0.002 |
 
-Every crossing holds, and `signoff run benches/crossings.toml` ends in SIGNOFF
-PASS. A first run stopped at the output block's bench, which fixed its own
-temperature at 27 °C. The bench now takes the corner's.
+Every crossing holds, and the run ends in SIGNOFF PASS. The crossings of
+the hysteresis and of the trimmed falling threshold (ss at 85 °C, ff at
+−40 °C) are rows of `signoff/models.toml`, on the extracted core.

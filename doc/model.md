@@ -59,28 +59,38 @@ build/signoff/models) on 2026-12-26, every cell extracted from its layout:
 
 | corner | code | model falling / transistors (V) | vth_err_mv | model rising / transistors (V) | rise_err_mv |
 |---|---|---|---|---|---|
-| tt, 27 °C | −3 | 1.5454 / 1.5449 | 0.51 | 1.5856 / 1.5874 | 1.77 |
-| ss_cold, −40 °C | 0 | 1.5360 / 1.5350 | 1.00 | 1.5740 / 1.5754 | 1.33 |
-| ff_hot, 85 °C | −9 | 1.5340 / 1.5343 | 0.23 | 1.5594 / 1.5606 | 1.24 |
+| tt, 27 °C | −1 | 1.5406 / 1.5401 | 0.51 | 1.5788 / 1.5799 | 1.09 |
+| ss_cold, −40 °C | −3 | 1.5448 / 1.5448 | 0.01 | 1.5821 / 1.5823 | 0.21 |
+| ff_hot, 85 °C | 1 | 1.5416 / 1.5411 | 0.52 | 1.5753 / 1.5780 | 2.77 |
 
 The parameters of that run:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vref at the corner's temperature (V) | 0.14182 | 0.13754 | 0.14699 |
-| `trip_fall`, `trip_rise` (mV) | −1.72, 1.85 | −1.57, 1.69 | −0.97, 1.38 |
-| `tau`, `tau_rise` (µs) | 0.272, 0.530 | 0.349, 0.799 | 0.206, 0.398 |
-| `schmitt_low`, `schmitt_high` | 0.416, 0.625 | 0.396, 0.636 | 0.429, 0.610 |
-| `v_ready` (V) | 1.216 | 1.289 | 0.781 |
+| vref at the corner's temperature (V) | 0.42088 | 0.42864 | 0.41399 |
+| `trip_fall`, `trip_rise` (mV) | −4.48, 5.59 | −4.48, 5.54 | −3.75, 5.01 |
+| `tau`, `tau_rise` (µs) | 0.272, 0.449 | 0.349, 0.662 | 0.206, 0.327 |
+| `schmitt_low`, `schmitt_high` | 0.416, 0.624 | 0.395, 0.638 | 0.429, 0.611 |
+| `ratio0` | 0.26814 | 0.26811 | 0.26814 |
+| `v_ready` (V) | 1.116 | 1.264 | 1.311 |
 
-The falling threshold agrees within 1.0 mV at every corner, so the 4 mV aim
+The falling threshold agrees within 0.52 mV at every corner, so the 4 mV aim
 is met with room. What is left comes from the parameters being taken at a
-fixed VDD of 1.54 V while the monitor trips at 1.53 to 1.55 V on a moving
-supply: the comparator's and the filter's supply dependence during the ramp
-is not in the model. The rising threshold is 1.2 to 1.8 mV early in the
-model, because the filt rise is a current-limited slew rather than the
-exponential the model gives it, and only its delay to `schmitt_high` is
-matched.
+fixed VDD of 1.54 V while the monitor trips on a moving supply: the
+comparator's and the filter's supply dependence during the ramp is not in
+the model. The rising threshold is up to 2.8 mV early in the model, because
+the filt rise is a current-limited slew rather than the exponential the
+model gives it, and only its delay to `schmitt_high` is matched. `v_ready`
+at ff_hot lies above the tt figure because, in that block run (reference
+and deglitch cell on a 60 µs ramp to 1.54 V), the bias loop starts only at
+about 1.3 V; the cause was not looked into in this revision. The startup
+row, on 100 µs and 10 ms ramps of the whole monitor, gives 1.08 V there.
+
+A circuit fault moves the model: with the reference's output followers
+drawn at W = 7.2 µm for 2.7 µm (`follower_width_transposed`), the model
+bench measures vref at 0.448 to 0.458 V, outside the window of the project
+row `model_vref` (0.40 to 0.44 V) at every corner, so the model's vref
+follows the circuit rather than a default.
 
 The comparison was run only at each corner's own temperature and at the
 trimmed code; the temperature law of vref and the trim law at other codes
