@@ -119,10 +119,20 @@ def read_figures(path):
 
 
 def read_waveform(path, vectors):
+    """The named vectors of a wrdata record, which may hold more columns
+    (the benches also save the monitor's top nets)."""
     try:
-        return monitor.read_wrdata(path, vectors)
+        names = Path(path).read_text().split("\n", 1)[0].split()
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from None
+    missing = [vector for vector in vectors if vector not in names[1:]]
+    if not names or names[0] != "time" or missing:
+        raise RecordError(f"{path}: no column of {', '.join(missing) or 'time'}")
+    try:
+        data = monitor.read_wrdata(path, names[1:])
     except monitor.SimulationError as error:
         raise RecordError(f"{path}: {error}") from None
+    return {key: data[key] for key in ["time"] + list(vectors)}
 
 
 def read_pending(path):

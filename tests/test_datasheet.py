@@ -102,6 +102,18 @@ def test_missing_records_fail(tmp_path):
         datasheet.read_waveform(tmp_path / "ramp_1us.dat", ["v(VDD)", "v(RST_N)"])
 
 
+def test_waveform_with_more_columns_gives_the_named_ones(tmp_path):
+    path = tmp_path / "ramp_1us.dat"
+    path.write_text("time v(VDD) v(RST_N) v(xdut.filt)\n0 0 0 0\n1e-6 1.8 0.1 1.9\n2e-6 1.8 1.7 1.8\n")
+    data = datasheet.read_waveform(path, ["v(VDD)", "v(RST_N)"])
+    assert sorted(data) == ["time", "v(RST_N)", "v(VDD)"]
+    assert list(data["v(RST_N)"]) == [0, 0.1, 1.7]
+    other = tmp_path / "no_rst.dat"
+    other.write_text("time v(VDD) v(xdut.filt)\n0 0 0\n1e-6 1.8 1.9\n2e-6 1.8 1.8\n")
+    with pytest.raises(datasheet.RecordError, match="no column of v\\(RST_N\\)"):
+        datasheet.read_waveform(other, ["v(VDD)", "v(RST_N)"])
+
+
 def test_absent_folder_is_not_run(tmp_path):
     record = datasheet.load_record("mc", tmp_path / "mc", "signoff/models.toml", "make mc")
     assert not record.present and record.verdict == "not run"
