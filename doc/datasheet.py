@@ -834,7 +834,7 @@ def characteristics_section(sheet):
                   "`signoff/models.toml` was run.", "")
     characteristics_table(sheet, sheet.models, models, "models")
     sheet.add("### Drawn blocks alone", "",
-              "The reference, comparator and divider, each extracted from its layout and simulated alone. These "
+              "Each drawn block, extracted from its layout and simulated alone. These "
               "limits are the project's design windows for each block.", "")
     if not analog.present:
         sheet.add(f"The record `{relative(analog.folder, sheet.root)}` is missing: no row of `signoff/analog.toml` "

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by readers who had only the
 specification and the plan and who worked concrete cases by hand. A second
-reading of the plan and the specification added the cases S1 to S5, and the
-review of the revision after the first build added V1 to V5. The table keeps
+reading of the plan and the specification added the cases S1 to S5, the
+review of the revision after the first build added V1 to V5, and the review
+of the repair that raised the comparator's input level added W1 to W9. The
+table keeps
 each case, its severity, the fix, and the test or run that covers it. "Not
 covered yet" means that no run of the project exercises the case. Figures
 marked "extracted" come from ``signoff run signoff/models.toml`` (``make
@@ -42,14 +44,15 @@ the planted faults are those of ``signoff run`` on both configurations.
      - ``hold_fast``, ``hold_slow``, ``low_supply``; project rows
        ``dip_assert`` and ``dip_hold`` (dips to 0.7 V, every corner).
        ``dip_hold`` and ``low_supply`` are met; ``dip_assert`` is open
-       (extracted: 2.10 µs at tt, 3.07 µs at ss_cold, see V1).
+       (extracted: 1.64 µs at tt, 2.02 µs at ss_cold, 1.40 µs at ff_hot,
+       see W2).
    * - R3
      - serious
      - Load mismatch moves the hysteresis by about ±14 mV across seeds.
      - Loads at a high inversion coefficient, drawn common-centroid.
-     - ``hysteresis`` (extracted: 27.7 to 42.0 mV, met); project row
-       ``hysteresis_seeds``, open (see V4). The loads are drawn as a
-       cross-quad.
+     - ``hysteresis`` (extracted: 36.9 to 40.0 mV, met); project row
+       ``hysteresis_seeds`` (extracted: 32.5 to 44.0 mV, met, see W1). The
+       loads are drawn as a cross-quad.
    * - R4
      - serious
      - Uneven mid-scale step from switch resistance and unit mismatch.
@@ -57,7 +60,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        zero by the switch widths and the segment order.
      - ``trim_step``, ``trim_span`` (divider bench, every corner), met;
        project row ``trim_step_seeds`` (ten seeds at every corner), met on
-       the extracted divider: 0.780 to 0.799 % (see V5). The planted fault
+       the extracted divider: 0.783 to 0.799 % (see V5). The planted fault
        ``trim_bits_reversed`` (trim pins wired in reverse order) gives a
        largest step of 18.7 % at every corner and is caught by
        ``trim_step``.
@@ -67,7 +70,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        and cold.
      - Short-L PMOS (0.2 to 0.25 µm) for every device that carries
        headroom; vref low.
-     - ``assert_time`` (extracted: 1.93 µs at ss_cold, met) and
+     - ``assert_time`` (extracted: 1.31 µs at ss_cold, met) and
        ``startup``; the crossing runs of ``make crossings`` (see V2 and the
        crossing record).
    * - R6
@@ -85,17 +88,18 @@ the planted faults are those of ``signoff run`` on both configurations.
      - Bench definitions; measurement tests in ``tests/test_measure.py``,
        ``tests/test_model_params.py`` and ``tests/test_post_startup.py``.
        The planted fault ``startup_kick_grounded`` (gate of the kick MS5 on
-       VSS) moves the startup figure from 1.24 to 1.73 V at tt and leaves
-       no settled vref at ss_cold; ``startup`` catches it.
+       VSS) moves the startup figure from 1.11 to 1.80 V at tt and leaves
+       no loop current at ss_cold, so that run prints no figure;
+       ``startup`` catches it.
    * - R8
      - minor
      - τ spans 160 to 380 ns in silicon.
      - Rows must hold over that range.
      - ``make tau``: step, noise and dip at every corner with the filter
        resistor scaled by 0.87 and 1.18, outside CI; the figures are in
-       ``doc/crossings.md`` (RF at L = 70 µm; the step at ss_cold takes
-       1.95 µs at × 1.18). Row ``filter_tau`` of the drawn deglitch cell:
-       0.215 to 0.356 µs.
+       ``doc/crossings.md`` (the step at ss_cold takes 1.33 µs at
+       × 1.18). Row ``filter_tau`` of the drawn deglitch cell: 0.215 to
+       0.356 µs.
    * - R9
      - minor
      - The trim reaches 1.54 V only from 1.375 to 1.750 V.
@@ -111,17 +115,19 @@ the planted faults are those of ``signoff run`` on both configurations.
      - A code search at every temperature costs too much CPU time.
      - Code from one 27 °C ramp and the trim law, with the code and its
        neighbour across 1.54 V confirmed.
-     - The trim bench; about 20 s of CPU a run at tt.
+     - The trim bench: six transients a run at −40 or 85 °C, four at
+       27 °C.
    * - R12
      - minor
      - One threshold-difference pair gives about 0.10 V, or 0.18 V with a
        PTAT term.
-     - vref from one pair with a PTAT term. The term was sized for zero
-       drift, which puts vref at 0.141 V (tt), below the plan's 0.15 V. The
-       startup row's window for vref is 0.13 to 0.25 V.
-     - ``startup``; ``vref`` of the reference alone. The planted fault
-       ``follower_width_transposed`` (followers MN4a..h at W = 7.2 µm for
-       2.7 µm) puts vref at 0.171 to 0.189 V and is caught by ``vref``.
+     - vref from three stacked threshold-difference stages with the loop's
+       PTAT term, 0.42 V (W1). The startup bench's window for the settled
+       vref is 0.38 to 0.46 V.
+     - ``startup``; ``vref`` of the reference alone (extracted: 0.4147 to
+       0.4288 V). The planted fault ``follower_width_transposed`` (output
+       followers MN16a..i at W = 7.2 µm for 2.7 µm) puts vref at 0.450 to
+       0.459 V and is caught by ``vref`` and by ``model_vref``.
    * - S1
      - serious
      - A register cleared at a cold start holds 00000. A die with an
@@ -145,8 +151,9 @@ the planted faults are those of ``signoff run`` on both configurations.
        4:1 pull-down, did not: held sags at 0.7 to 0.9 V left RST_N high
        (see the design failures).
      - Sags held at 0.9 to 1.4 V in the dip bench, every corner
-       (``dip_assert``): every sag asserts, within 1.7 to 2.8 µs of the
-       start of the fall (extracted); the row is open (see R2).
+       (``dip_assert``): every sag asserts, at ss_cold within 1.28 to
+       2.02 µs of the start of the fall (extracted); the row is open by
+       17 ns on the sag to 1.4 V (see W2).
    * - S3
      - serious
      - A false early release on slow power-up also moves the 1 mV/µs
@@ -176,8 +183,9 @@ the planted faults are those of ``signoff run`` on both configurations.
        too. An earlier always-on low-VT pull-up with the gate at VSS carried
        0.18 to 0.42 µA, as much as the replica, and was removed.
      - Sags held at 0.9 and 1.0 V and dips to 0.7 V in the dip bench
-       (``dip_assert``): all assert, the slowest after 3.07 µs (dip to
-       0.7 V with a 1 µs fall, ss_cold, extracted), so the row is open.
+       (``dip_assert``): all assert, the slowest dip after 1.47 µs (1 µs
+       fall, ss_cold, extracted). The keeper was later replaced by the
+       steering device of W2.
    * - V1
      - serious
      - A pull-up of ``ready_n`` with its gate on a rail spans 700× in
@@ -187,12 +195,10 @@ the planted faults are those of ``signoff run`` on both configurations.
        in the deglitch cell. The ready detector takes a quarter loop unit
        (half with ``ready_n`` high) from the replica current and mirrors the
        rest 8:1, so its trip no longer depends on the resistor.
-     - ``low_supply`` (extracted: RST_N at most 0.127 of VDD from 0.4 to
-       0.9 V, met); ``dip_assert`` with the pull-up at R × 1.17 at ss_cold
-       (schematic reference: 1.09 µs for the 10 ns dip to 0.7 V). On the
-       extracted core the 10 ns dip to 0.7 V takes 1.84 µs at ss_cold once
-       ready_n was moved away from the ready mirror's nets in the layout,
-       and the 1 µs dip 3.07 µs, so ``dip_assert`` is open.
+     - ``low_supply`` (extracted: RST_N at most 0.101 of VDD from 0.4 V to
+       the release, met); ``dip_assert`` (extracted: the 10 ns dip to
+       0.7 V asserts after 1.01 µs and the 1 µs dip after 1.47 µs at
+       ss_cold).
    * - V2
      - serious
      - pfet_01v8_lvt at L = 0.35 µm conducts 0.3 to 0.6 µA with its gate at
@@ -200,20 +206,20 @@ the planted faults are those of ``signoff run`` on both configurations.
      - Every low-VT PMOS that sets a current has L ≥ 1 µm; switches and
        start-up pull-ups stay standard-VT. The tail's copy ratio at ff_hot
        is 1.28 (written beside the tail).
-     - ``hysteresis`` at ff_hot (extracted: 27.7 mV, met);
-       ``assert_time`` at ss_cold (1.93 µs, met).
+     - ``hysteresis`` at ff_hot (extracted: 36.9 mV, met);
+       ``assert_time`` at ss_cold (1.31 µs, met).
    * - V3
      - serious
      - The follower's drain on VDD alone moves vref by more than 2 % from
        1.35 to 1.8 V.
      - NMOS cascode on the followers' drains with a loop-biased gate, a
        wide-swing cascode on MP1 and a cascode on the MN2 drains. Line
-       sensitivity of vref from 1.30 to 1.98 V: 0.16 to 0.20 mV/V with
-       ideal mirrors and 0.31 to 0.35 mV/V with the real ones (extracted
-       reference alone, row ``vref_line``).
-     - ``startup`` (extracted): 1.24, 1.28 and 0.69 V at tt, ss_cold and
-       ff_hot, met, after MS9 drains vref during the start-up kick and the
-       bench resolves the 100 µs ramp at 50 ns steps (design failures).
+       sensitivity of vref from 1.30 to 1.98 V with the three stages: 1.33
+       to 1.79 mV/V (extracted reference alone, row ``vref_line``).
+     - ``startup`` (extracted): 1.11, 1.21 and 1.08 V at tt, ss_cold and
+       ff_hot, met, with MS9 draining vref through the diode MS10 during
+       the start-up kick and the 100 µs ramp at 50 ns steps (design
+       failures).
    * - V4
      - serious
      - The spread of the hysteresis goes as σ(ΔI/I) / (β − 1); at 0.14 a
@@ -222,9 +228,8 @@ the planted faults are those of ``signoff run`` on both configurations.
        loads at β = 1.068, sinks that take half of each side's current.
        The ratio reached is 0.52 to 0.61 at 12 µm² a load, and the loads
        were then halved in area for the step row.
-     - ``hysteresis_seeds``, open: the loads cannot leave moderate inversion
-       within the headroom at 1.40 V, and larger loads slow the step row
-       (design failures).
+     - ``hysteresis_seeds``, met after W1 raised the input level
+       (extracted: 32.5 to 44.0 mV over ten seeds at −40 and 85 °C).
    * - V5
      - serious
      - Four times the unit area still leaves 42 % of dies with a step over
@@ -235,4 +240,101 @@ the planted faults are those of ``signoff run`` on both configurations.
        order with dummies at both ends.
      - ``trim_step_seeds`` (extracted divider: 30 of 30 seeds at most
        0.799 %), ``trim_span`` (12.06 %), ``divider_step`` and
-       ``divider_span`` on the extracted divider alone.
+       ``divider_span`` on the extracted divider alone; ``divider_pole``
+       for the MIM compensation of the raised ratio (W1).
+   * - W1
+     - serious
+     - Hysteresis 10.7 to 101 mV over 30 seeds and 49.9 mV at ss, 85 °C
+       with vref at 0.14 V, where the input hysteresis was 3.6 mV and every
+       millivolt of load mismatch counted 11 times at VDD.
+     - vref raised to 0.42 V (three stacked threshold-difference stages,
+       k about 3). Loads of nfet_01v8_lvt, diode W 4.1 and cross W 4.265 µm,
+       each two L 7.75 µm in series (64 µm², β = 1.040), drawn as a
+       cross-quad; sinks removed. The loads run at IC 8 rather than 20: at
+       IC 16 the high side sat at 0.72 V at ff 85 °C and the pair ran out
+       of drain headroom (design failures). The crossings ss at 85 °C and
+       ff at −40 °C are rows.
+     - ``hysteresis_seeds`` (extracted: 32.5 to 44.0 mV over ten seeds at
+       −40 and 85 °C, met), ``hysteresis_crossings`` (36.9 to 41.3 mV) and
+       ``vth_fall_crossings`` (1.532 to 1.553 V) at ss_cold and ff_hot over
+       −40 and 85 °C, met; ``make mc`` (30 seeds, doc/mismatch.md);
+       ``input_hysteresis_seeds`` on the comparator alone (5.9 to
+       10.7 mV).
+   * - W2
+     - serious
+     - 13 mV of overdrive after the step to 1.40 V (1.93 µs at ss_cold),
+       and the dip to 0.7 V asserting after 3.07 µs.
+     - Overdrive of about 38 mV from the raised input level; ten tail units
+       of 211 nA for the loads' slew; the ready replica at the pair's
+       density with a steering device that sends its current into
+       ``ready_n`` once pbias falls below vref.
+     - ``assert_time`` (extracted: 1.31 µs at ss_cold, met, under the
+       1.5 µs aim); ``dip_assert`` (extracted: 1.64 / 2.02 / 1.40 µs at
+       tt / ss_cold / ff_hot), open by 17 ns on the sag held at 1.4 V,
+       which only the comparator detects; ``make tau`` (doc/crossings.md).
+   * - W3
+     - serious
+     - RST_N at 0.65 of VDD from 0.4 to 0.65 V at ss, −40 °C with one kit
+       inverter as its load.
+     - Low-VT pull-down M9 (nfet_01v8_lvt W 1, L 0.5 µm) gated by the
+       Schmitt output, and 30 fF of MIM from RST_N to VSS, which was needed
+       at ss −40 °C against the 2 fF from RST_N to VDD.
+     - ``low_supply`` with the inverter alone on 1, 10 and 100 µs ramps
+       (extracted: at most 0.101, met); ``low_supply_output`` on the
+       output block alone (at most 0.103).
+   * - W4
+     - serious
+     - Seed 18 at −40 °C printed no figure: ngspice settled the filter
+       resistor in a false operating point with filt at 4.9 kV.
+     - Every transient starts from 0 V with uic; a saved node outside the
+       rail bound (W8) fails the run as a simulation error naming the node.
+       A whole-monitor deck that leaves the rails, or aborts on a vanishing
+       time step, is run again with its largest step at a tenth and a
+       fortieth of its print step, and the first attempt is noted.
+     - ``tests/test_rails.py`` (a garbled record and an out-of-rail record
+       fail, a fast fall with filt above VDD passes, a vanishing time step
+       is told from other failures); ``make mc`` with seed 18 at −40 °C:
+       trimmed threshold 1.5344 V, hysteresis 39.0 mV (run of 2026-12-26,
+       doc/mismatch.md).
+   * - W5
+     - serious
+     - No planted fault moved a figure of the model.
+     - Project row ``model_vref`` on the vref that the model bench measures
+       on the reference block, with the circuit fault
+       ``follower_width_transposed`` declared against it.
+     - ``model_vref`` (extracted: 0.414 to 0.429 V, met); with the fault
+       0.448 to 0.458 V at every corner, caught, while the model still
+       follows the transistors.
+   * - W6
+     - serious
+     - vref on a bare resistor node fell below VSS on a 10 ns step and took
+       1.7 µs to recover.
+     - vref is the source of the third stage's output followers, whose
+       current rises as vref is pulled down.
+     - ``vref_recovery`` of the reference bench, a 10 ns step from 1.8 to
+       1.40 V with the comparator's and the replica's gates as load
+       (extracted: 0.121 / 0.133 / 0.115 µs, at most 0.2, met);
+       ``assert_time`` at ss_cold (1.31 µs).
+   * - W7
+     - serious
+     - Loads of 25 µm² give σ(β) / (β − 1) of 0.10 to 0.19 at vref = 0.42 V.
+     - 64 µm² a load device at 1.07 µA.
+     - ``hysteresis_seeds`` and ``input_hysteresis_seeds`` (see W1).
+       ``make mc`` (30 seeds): no seed leaves 20 to 50 mV, but the
+       hysteresis has σ = 4.1 to 4.3 mV at each temperature, above the
+       2.3 mV that the ±8 mV budget for 3.5σ allows, so that budget is not
+       met (doc/mismatch.md).
+   * - W8
+     - serious
+     - A rail check against the instantaneous VDD voids the dip runs, where
+       filt sits above VDD after a fast fall by design.
+     - Saved nodes are bounded by −0.5 V and the deck's highest source
+       voltage + 0.5 V.
+     - ``tests/test_rails.py`` (the record of a fast fall with filt above
+       VDD passes); every dip run of ``dip_assert``.
+   * - W9
+     - minor
+     - vref above about 0.42 V starves the tail at VDD = 1.40 V, ss −40 °C.
+     - vref window 0.40 to 0.44 V.
+     - ``vref`` of the reference alone (extracted: 0.4147 to 0.4288 V,
+       met); ``assert_time`` at ss_cold (1.31 µs).

@@ -19,30 +19,66 @@ up, and every block fails towards reset.
   TRIM[4:0]           │ vref, pbias         │ ready_n
                  ┌────┴─────────────────────┴──┐
                  │ reference: beta-multiplier  │
-                 │ bias, start-up, ΔVT pair,   │
-                 │ replica ready detector      │
+                 │ bias, start-up, three ΔVT   │
+                 │ stages, ready detector      │
                  └─────────────────────────────┘
 ```
 
-The divider scales VDD to vdiv, which the comparator holds against vref, the
-threshold difference of nfet_01v8 and nfet_01v8_lvt. The comparator's
-common-source stage drives the deglitch filter, whose node filt is high only
-while the supply is good, and the output block squares filt with a Schmitt
-trigger and drives RST_N. A clamp in the deglitch cell holds filt at VSS while
-`ready_n` is high. `ready_n` is pulled up by an always-on res_xhigh_po
-resistor of 6.6 MΩ in the deglitch cell and pulled down by a current
-comparator in the reference: a replica of one comparator tail unit in series
-with one input device of the pair, less a quarter of a loop unit, is mirrored
-8:1 onto `ready_n`. `ready_n` therefore rises, and reset is held, wherever the
-comparator's input pair has lost more than about 60 % of its current, and
-while the bias loop is off.
+The divider scales VDD by 0.268 to vdiv, which the comparator holds against
+vref = 0.42 V from the reference. The comparator's common-source stage drives
+the deglitch filter, whose node filt is high only while the supply is good,
+and the output block squares filt with a Schmitt trigger and drives RST_N. A
+clamp in the deglitch cell holds filt at VSS while `ready_n` is high.
+
+The reference is a beta-multiplier loop (200 nA a unit, 294 kΩ of
+res_high_po) with its start-up, and three stacked threshold-difference
+stages: each stage is a standard-VT nfet_01v8 diode against low-VT
+nfet_01v8_lvt followers, so the three differences add to vref with the
+loop's PTAT term. vref is the source of the third stage's followers, which
+sets how fast it recovers when the comparator's gates pull on it during a
+supply step. While the loop is off, the start-up kick drains vref
+through a diode, so vref stays above vdiv until the loop has settled and the
+comparator reads the supply as low.
+
+The divider is a res_xhigh_po string whose upper leg holds five
+binary-weighted trim segments, shorted by switches whose polarity inverters
+are in the cell. MIM capacitors of 359 fF from VDD to vdiv and 981 fF from
+vdiv to VSS, in the ratio of the legs, keep the tap's pole under 0.1 µs
+against the pair's gate capacitance.
+
+The comparator is a PMOS pair of pfet_01v8_lvt (two W 8, L 8 µm devices a
+side, ABBA) on ten tail units of 211 nA, with cross-coupled loads of
+nfet_01v8_lvt (diode W 4.1, cross W 4.265, each two L 7.75 µm devices in
+series, β = 1.040) drawn as a cross-quad, and a common-source stage of one
+nfet_01v8_lvt of W 9 µm against three pbias units. The loads' area (64 µm²
+a device) holds the mismatch of the hysteresis; at vref = 0.42 V the input
+hysteresis is about 10 mV, 36 to 40 mV at VDD.
+
+`ready_n` is pulled up by an always-on res_xhigh_po resistor of 6.6 MΩ in
+the deglitch cell and pulled down by a current comparator in the reference:
+a replica of one comparator tail unit in series with one input device of
+the pair at the pair's current density, less a quarter of a loop unit, is
+mirrored 8:1 onto `ready_n`. `ready_n` therefore rises, and reset is held,
+wherever the comparator's input pair has lost most of its current, and while
+the bias loop is off. A steering device beside the replica's input sends the
+replica's current into `ready_n` once pbias falls below vref, which happens
+only when VDD is too low for the comparator's loads.
+
+The deglitch filter is a res_xhigh_po resistor RF into a MIM capacitor,
+with τ from 0.215 to 0.356 µs over the corners (extracted cell alone), so a
+supply glitch must last a good part of τ before filt crosses the Schmitt
+trigger's level.
+
+The output block is a six-transistor Schmitt trigger (falling trip near
+0.39 VDD, rising near 0.59 VDD) and an inverter that drives RST_N, with a
+low-VT pull-down whose gate is the Schmitt's output and 30 fF of MIM from
+RST_N to VSS, so that RST_N stays under 0.2 of VDD from VDD = 0.4 V with one
+kit inverter as its only load.
 
 The PMOS devices that carry headroom (bias mirror, comparator tail, pair and
 common-source load) are pfet_01v8_lvt at L ≥ 1 µm. pbias is the gate of a
 diode-connected pfet_01v8_lvt of W = 2, L = 1 µm at the 200 nA unit current,
-and every pbias copy in the comparator is that same device. The reference
-cascodes its loop and its followers, so vref moves by 0.31 to 0.35 mV per volt
-of VDD.
+and every pbias copy in the comparator is that same device.
 
 ## Results
 
@@ -54,54 +90,70 @@ Corners: tt (1.8 V, 27 °C), ss_cold (1.65 V, −40 °C, high R and C), ff_hot
 (1.98 V, 85 °C, low R and C). Rows with mismatch give the range over their
 seeds; the others are the nominal die. The limits of the locked rows are the
 specification's; rows marked "project" are the design review's own. The
-datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and
-maximum, and the curves.
+sign-off command labels the rows of the plain decks (function, supply
+current, startup) "on the schematic", but those decks also run the netlists
+extracted from the layouts. The datasheet, `doc/datasheet.md`, gives every
+row with its minimum, typical and maximum, and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| vth_fall_trimmed, code of 27 °C, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.534 to 1.551 | 1.535 to 1.553 | 1.531 to 1.560 | met |
-| hysteresis, trimmed code | 20 to 50 mV | 42.0 | 40.5 | 27.7 | met |
-| untrimmed (stretch), code 00000, 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.518 to 1.624 | 1.466 to 1.575 | 1.568 to 1.685 | 6 of 90 over the top, all at ff_hot; gates nothing |
+| vth_fall_trimmed, code of 27 °C, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.529 to 1.552 | 1.529 to 1.554 | 1.529 to 1.557 | met |
+| hysteresis, trimmed code | 20 to 50 mV | 40.0 | 38.0 | 36.9 | met |
+| untrimmed (stretch), code 00000, 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.485 to 1.606 | 1.515 to 1.639 | 1.452 to 1.573 | met |
 | trim_step | ≤ 0.8 % | 0.781 | 0.786 | 0.781 | met |
 | trim_span | ≥ 12 % | 12.06 | 12.06 | 12.06 | met |
-| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.582 | | | met |
-| function | 1.380 to 1.725 V | 1.582 | 1.535 | 1.647 | met |
-| supply_current (and the 4 µA stretch) | ≤ 8 µA | 2.66 | | | met |
-| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.803 | 0.816 | 0.797 | met |
-| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 1.29 | 1.93 | 0.84 | met |
-| hold_fast, 1 µs ramp | ≥ 0 mV | 212.9 | 212.6 | 226.2 | met |
-| hold_slow, 100 µs ramp | ≥ 0 mV | 69.2 | 88.3 | 57.3 | met |
-| startup, vref within 2 % | ≤ 1.35 V | 1.240 | 1.282 | 0.691 | met |
-| model_agreement, model against transistors | ≤ 8 mV | 0.51 | 1.00 | 0.23 | met |
-| low_supply (project), highest RST_N / VDD from 0.4 to 0.9 V | ≤ 0.2 | 0.127 | 0.127 | 0.116 | met |
-| dip_assert (project) | ≤ 2 µs | 2.10 | 3.07 | 1.70 | open |
-| dip_hold (project) | ≥ 0 mV | 45.1 | 56.4 | 38.1 | met |
-| hysteresis_seeds (project), 10 seeds at −40 and 85 °C | 20 to 50 mV | 13.3 to 88.4, 12 of 20 outside | | | open |
-| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | 0.780 to 0.795 | 0.782 to 0.799 | 0.780 to 0.794 | met |
+| function_typ, falling threshold at code 00000 | 1.380 to 1.725 V | 1.552 | | | met |
+| function | 1.380 to 1.725 V | 1.552 | 1.582 | 1.529 | met |
+| supply_current | ≤ 8 µA | 4.59 | | | met |
+| supply_current_low (stretch) | ≤ 4 µA | 4.59 | | | missed |
+| noise_immunity, RST_N − VDD/2 | ≥ 0 V | 0.803 | 0.821 | 0.800 | met |
+| assert_time, step 1.8 to 1.40 V | ≤ 2 µs | 0.91 | 1.31 | 0.66 | met |
+| hold_fast, 1 µs ramp | ≥ 0 mV | 220.0 | 229.7 | 209.7 | met |
+| hold_slow, 100 µs ramp | ≥ 0 mV | 69.7 | 79.7 | 62.6 | met |
+| startup, vref within 2 % | ≤ 1.35 V | 1.111 | 1.211 | 1.077 | met |
+| model_agreement, model against transistors | ≤ 8 mV | 0.51 | 0.01 | 0.52 | met |
+| low_supply (project), highest RST_N / VDD from 0.4 V to the release, one inverter as load | ≤ 0.2 | 0.101 | 0.086 | 0.020 | met |
+| dip_assert (project) | ≤ 2 µs | 1.64 | 2.02 | 1.40 | open |
+| dip_hold (project) | ≥ 0 mV | 47.3 | 52.5 | 42.6 | met |
+| hysteresis_seeds (project), 10 seeds at −40 and 85 °C | 20 to 50 mV | 32.5 to 44.0 | | | met |
+| hysteresis_crossings (project), −40 and 85 °C | 20 to 50 mV | | 38.0, 41.3 | 37.4, 36.9 | met |
+| vth_fall_crossings (project), −40 and 85 °C | 1.49 to 1.59 V | | 1.532, 1.540 | 1.538, 1.553 | met |
+| trim_step_seeds (project), 10 seeds | ≤ 0.8 % | 0.783 to 0.795 | 0.784 to 0.799 | 0.783 to 0.794 | met |
+| model_vref (project), vref of the model bench | 0.40 to 0.44 V | 0.4209 | 0.4286 | 0.4140 | met |
+
+The supply current is 4.59 µA at tt. The comparator's ten tail units
+(2.1 µA) are sized for the loads' slew, and the loads' area for the
+hysteresis, so the 4 µA stretch is missed, while the 8 µA limit holds.
+`dip_assert` misses by 17 ns at ss_cold on the sag held at 1.4 V, the one
+case that only the comparator detects; `signoff/pending` gives the cause.
 
 The drawn cells alone pass DRC, LVS and every row of their own:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| vref, reference alone | 0.13 to 0.16 V | 0.1419 | 0.1376 | 0.1471 |
-| vref_line, 1.30 to 1.98 V | ≤ 3 mV/V | 0.33 | 0.35 | 0.31 |
-| input_hysteresis, comparator alone | 1.8 to 4.6 mV | 3.63 | 3.17 | 3.39 |
-| divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.781 |
+| vref, reference alone | 0.40 to 0.44 V | 0.4212 | 0.4288 | 0.4147 |
+| vref_line, 1.30 to 1.98 V | ≤ 3 mV/V | 1.40 | 1.33 | 1.79 |
+| vref_recovery, 10 ns step 1.8 to 1.40 V, back within 5 mV | ≤ 0.2 µs | 0.121 | 0.133 | 0.115 |
+| input_hysteresis, comparator alone | 6.2 to 12.7 mV | 10.01 | 9.87 | 8.78 |
+| input_hysteresis_seeds, ten seeds at −40 and 85 °C | 5.4 to 13.5 mV | 5.93 to 10.74 | | |
+| divider_step, divider alone | ≤ 0.8 % | 0.781 | 0.785 | 0.780 |
 | divider_span, divider alone | ≥ 12 % | 12.05 | 12.05 | 12.05 |
+| divider_pole, tap after a supply step | ≤ 0.1 µs | 0.0056 | 0.0058 | 0.0055 |
 | filter_tau, deglitch alone | 0.19 to 0.47 µs | 0.281 | 0.356 | 0.215 |
-| schmitt_fall, output alone, fraction of VDD | 0.36 to 0.45 | 0.387 | 0.390 | 0.376 |
-| schmitt_rise, output alone, fraction of VDD | 0.50 to 0.70 | 0.587 | 0.617 | 0.550 |
+| schmitt_fall, output alone, fraction of VDD | 0.36 to 0.45 | 0.386 | 0.388 | 0.378 |
+| schmitt_rise, output alone, fraction of VDD | 0.50 to 0.70 | 0.587 | 0.617 | 0.551 |
+| low_supply_output, output alone, one inverter as load | ≤ 0.2 | 0.103 | 0.089 | 0.004 |
 
-Four faults are planted in copies of the project, each a patch that
-patches the schematic and the layout script alike, and each is caught by a
-figure: the reference's followers drawn at W = 7.2 µm for 2.7 µm (vref
-0.171 to 0.189 V, row vref), vref routed beside cs_out (input hysteresis
-1.12 to 1.48 mV), the trim pins wired in reverse order (largest step
-18.7 %, row trim_step) and the gate of the start-up kick MS5 on VSS
-(startup 1.73 V at tt, no settled vref at ss_cold). The two open rows stand
-in `signoff/pending`, which CI prints, so `signoff run signoff/models.toml`
-ends in SIGNOFF OPEN, which is not a sign-off; `signoff run
-signoff/analog.toml` ends in SIGNOFF PASS.
+Four faults are planted in copies of the project, each a patch of the
+schematic and the layout script alike: the reference's output followers
+drawn at W = 7.2 µm for 2.7 µm (caught by the analog row `vref` and by
+`model_vref`), the trim pins wired in reverse order (`trim_step`), the gate
+of the start-up kick MS5 on VSS (`startup`), and vref routed beside cs_out
+for 100 µm, which no longer leaves the input hysteresis window at
+vref = 0.42 V and is listed as a miss. The open rows stand in
+`signoff/pending`, which CI prints, so `signoff run signoff/models.toml`
+ends in SIGNOFF OPEN, which is not a sign-off, and so does `signoff run
+signoff/analog.toml`.
 
 ## Ports
 
@@ -134,7 +186,9 @@ with NumPy, matplotlib and pytest, and the sign-off command `signoff`, which
 judges every row of the specification, runs DRC, LVS and extraction of the
 drawn cells, and plants the four faults. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
-every failure stands in `signoff/pending`.
+every failure stands in `signoff/pending`. `.ci/run` took 48 minutes on
+8 cores for the commit before the startup bench ran one monitor at a time
+and the threshold ramps turned back sooner.
 
 On a fresh machine:
 
@@ -149,7 +203,7 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make size` | W, L, inversion coefficient and intended current of every analog transistor |
 | `make typ` | every bench once at the typical corner, without mismatch; it fails while a row at tt is missed |
 | `make corners` | `signoff run signoff/models.toml`: every row at every corner, with the mismatch seeds |
-| `make mc` | the trim bench over 100 fixed seeds at tt, at −40, 27 and 85 °C, with a summary of the misses (outside CI) |
+| `make mc` | the trim bench over 100 fixed seeds at tt (`MC_SAMPLES` sets the count), at −40, 27 and 85 °C, with a summary of the misses (outside CI) |
 | `make trim` | the 27 °C production trim at each corner, for the nominal die and each mismatch seed |
 | `make tau` | step, noise and dip at every corner with the filter resistor scaled by 0.87 and 1.18, the deglitch cell on its scaled schematic and the others extracted (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
@@ -162,7 +216,7 @@ make typ          # the whole monitor on transistors at the typical corner
 | `make model` | compiles `model/monrail.va` with OpenVAF into build/model/monrail.osdi, then runs the model bench at every corner (row model_agreement) |
 
 `signoff/models.toml` judges the specification's rows on the whole monitor,
-with every cell extracted from its layout, and plants the two circuit
+with every cell extracted from its layout, and plants the three circuit
 faults. `signoff/analog.toml` judges the drawn cells alone: DRC, LVS,
 extraction, rows on a bench of each cell alone, and the planted reference
 and layout faults.
@@ -182,14 +236,16 @@ The layouts are Magic Tcl scripts in `layout/`, one a drawn cell, each
 opening with its floorplan and matching; `layout/*.png` are pictures of them.
 The divider interleaves the five trim segments in a mirror-symmetric column
 order with dummy columns, the comparator's pair is ABBA and its loads a
-cross-quad, and the reference places the threshold-difference pair and the
-ready mirror about their centres. The deglitch cell keeps filt and ready_n
+cross-quad, and the reference places the diode and followers of each
+threshold-difference stage, and the ready mirror, about common centres,
+with the ready detector at its right end on short rd and ready_n lines. The deglitch cell keeps filt and ready_n
 at the foot of RF between the capacitor and the pull-up array, away from the
 one VDD wire, and the output cell keeps filt on a short metal1 net at its
-left edge. The cells measure 122 × 50 µm (reference), 125 × 46 µm
+left edge. The cells measure 140 × 109 µm (reference), 125 × 48 µm
 (comparator), 153 × 167 µm (divider), 34 × 81 µm (deglitch) and
-14 × 10 µm (output), so the core is larger than the 200 µm by 200 µm that
-the plan budgeted once the divider's 31 trim units grew to W = 5.73 µm.
+17 × 11 µm (output), so the core is larger than the 200 µm by 200 µm that
+the plan budgeted once the divider's 31 trim units grew to W = 5.73 µm and
+the reference to three stages.
 
 Every analog transistor is sized by the inversion coefficient. `sizing/`
 extracts the slope factor and the square specific current of nfet_01v8,
@@ -206,7 +262,12 @@ benches, because their stimulus depends on the circuit: the step, noise,
 powerup and dip runs first repeat the production trim at 27 °C and run at
 the code that it picks, and the hold rows take their rising threshold from a
 ramp that turns back just below the falling threshold. Each bench prints a
-figure only when its precondition held.
+figure only when its precondition held. Every transient starts with every node at 0 V
+(uic), and a run in which a saved node leaves −0.5 V to 0.5 V above the
+deck's highest source fails as a simulation error that names the node,
+because ngspice can settle the body of res_xhigh_po in a false solution at
+hundreds of volts. The command benches run such a deck again with smaller
+time steps, and note that they did.
 
 `model/monrail.va` is a continuous-time Verilog-A model of the whole
 monitor for chip-level simulation, with the pins of the `monrail`

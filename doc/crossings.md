@@ -7,23 +7,23 @@ specification with the deglitch resistor scaled by 0.87 and 1.18, the spread
 of res_xhigh_po over temperature that its model hides (design review R8).
 The deglitch cell is simulated from its schematic with RF scaled (L = 70 µm
 times the factor), and the other four cells are extracted from their layouts.
-Run of 2026-12-26 (`make tau JOBS="-j 2"`, out folders build/signoff/tau_0.87
+Run of 2026-12-26 (`make tau JOBS="-j 3"`, out folders build/signoff/tau_0.87
 and build/signoff/tau_1.18).
 
 | figure | limit | R × 0.87: tt / ss_cold / ff_hot | R × 1.18: tt / ss_cold / ff_hot |
 |---|---|---|---|
-| assert_time (µs) | ≤ 2 | 1.25 / 1.89 / 0.81 | 1.28 / 1.95 / 0.85 |
-| noise_immunity (V) | ≥ 0 | 0.802 / 0.816 / 0.797 | 0.802 / 0.816 / 0.797 |
-| dip_assert (µs, project) | ≤ 2 | 2.08 / 2.89 / 1.68 | 2.10 / 2.94 / 1.70 |
-| dip_hold (mV, project) | ≥ 0 | 44.5 / 54.9 / 38.0 | 44.6 / 55.0 / 37.7 |
+| assert_time (µs) | ≤ 2 | 0.88 / 1.23 / 0.62 | 0.93 / 1.33 / 0.68 |
+| noise_immunity (V) | ≥ 0 | 0.804 / 0.821 / 0.800 | 0.804 / 0.821 / 0.800 |
+| dip_assert (µs, project) | ≤ 2 | 1.60 / 1.95 / 1.37 | 1.65 / 2.04 / 1.40 |
+| dip_hold (mV, project) | ≥ 0 | 46.8 / 51.8 / 42.6 | 46.6 / 52.1 / 42.6 |
 
-The step row holds at both scales, at ss_cold with 1.95 µs against 2 µs
-with the resistor at × 1.18. The dip row is missed at both scales as it is
-unscaled, and stays in the pending list, so the target exits with an error.
-The local ripple of the noise bench at ss_cold is 111 mV, close to the
-bench's 100 mV precondition, because the n-well under the divider's trim
-units adds about 2 pF from VDD to VSS. An earlier run (2026-12-25, RF at
-L = 88 µm) gave 2.00 µs for the step at ss_cold at × 1.18.
+The step row holds at both scales, with 1.33 µs at ss_cold at × 1.18. The
+dip row is met at × 0.87 and missed at × 1.18 (2.04 µs at ss_cold, the sag
+held at 1.4 V), as it is at the nominal resistor on the extracted cell, and
+it stays in the pending list, so the target exits with an error. The local
+ripple of the noise bench at ss_cold is 109 mV, close to the bench's
+100 mV precondition, because the n-well under the divider's trim units adds
+about 2 pF from VDD to VSS.
 
 ## Crossings of process, temperature, supply and passives
 
