@@ -186,9 +186,10 @@ with NumPy, matplotlib and pytest, and the sign-off command `signoff`, which
 judges every row of the specification, runs DRC, LVS and extraction of the
 drawn cells, and plants the four faults. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
-every failure stands in `signoff/pending`. `.ci/run` took 48 minutes on
-8 cores for the commit before the startup bench ran one monitor at a time
-and the threshold ramps turned back sooner.
+every failure stands in `signoff/pending`. `.ci/run` on a fresh clone with
+an empty HOME took 33 minutes on 8 cores (commit 1c98995, 2026-12-26), where
+the previous revision, whose startup bench simulated two monitors in each
+transient, took 48 minutes.
 
 On a fresh machine:
 

@@ -83,7 +83,9 @@ the filt rise is a current-limited slew rather than the exponential the
 model gives it, and only its delay to `schmitt_high` is matched. `v_ready`
 at ff_hot lies above the tt figure because, in that block run (reference
 and deglitch cell on a 60 µs ramp to 1.54 V), the bias loop starts only at
-about 1.3 V; the cause was not looked into in this revision. The startup
+about 1.3 V. The same deck with the diode MS10 shorted starts at about the
+same supply, so the diode is not the cause; the cause was not found in this
+revision. The startup
 row, on 100 µs and 10 ms ramps of the whole monitor, gives 1.08 V there.
 
 A circuit fault moves the model: with the reference's output followers
