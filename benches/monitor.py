@@ -226,6 +226,17 @@ class Bench:
         raise SimulationError(failure)
 
 
+def saved_vectors(path):
+    """The vector names that the header of a wrdata record gives, after time."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data written: {path.name}")
+    names = path.read_text().split("\n", 1)[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise SimulationError(f"{path.name} has no header of vector names")
+    return names[1:]
+
+
 def read_wrdata(path, vectors):
     path = Path(path)
     if not path.is_file():

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from monitor import TOP_NETS, SimulationError, check_rails, emit, highest_source, note, read_wrdata  # noqa: E402
+from monitor import TOP_NETS, SimulationError, check_rails, emit, highest_source, note, read_wrdata, saved_vectors  # noqa: E402
 
 
 def checked_data(folder, name, vectors):
@@ -99,10 +99,7 @@ def rails(folder):
     if not paths:
         raise SimulationError("no data written: rails.dat")
     for path in paths:
-        names = path.read_text().split("\n", 1)[0].split()
-        if len(names) < 2 or names[0] != "time":
-            raise SimulationError(f"{path.name} has no header of vector names")
-        checked_data(folder, path.name, names[1:])
+        checked_data(folder, path.name, saved_vectors(path))
 
 
 BENCHES = {"cycle": cycle, "current": current, "supply": supply, "startup": startup, "rails": rails}

@@ -122,14 +122,11 @@ def read_waveform(path, vectors):
     """The named vectors of a wrdata record, which may hold more columns
     (the benches also save the monitor's top nets)."""
     try:
-        names = Path(path).read_text().split("\n", 1)[0].split()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    missing = [vector for vector in vectors if vector not in names[1:]]
-    if not names or names[0] != "time" or missing:
-        raise RecordError(f"{path}: no column of {', '.join(missing) or 'time'}")
-    try:
-        data = monitor.read_wrdata(path, names[1:])
+        names = monitor.saved_vectors(path)
+        missing = [vector for vector in vectors if vector not in names]
+        if missing:
+            raise RecordError(f"{path}: no column of {', '.join(missing)}")
+        data = monitor.read_wrdata(path, names)
     except monitor.SimulationError as error:
         raise RecordError(f"{path}: {error}") from None
     return {key: data[key] for key in ["time"] + list(vectors)}
