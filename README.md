@@ -24,62 +24,6 @@ up, and every block fails towards reset.
                  └─────────────────────────────┘
 ```
 
-The divider scales VDD by 0.268 to vdiv, which the comparator holds against
-vref = 0.42 V from the reference. The comparator's common-source stage drives
-the deglitch filter, whose node filt is high only while the supply is good,
-and the output block squares filt with a Schmitt trigger and drives RST_N. A
-clamp in the deglitch cell holds filt at VSS while `ready_n` is high.
-
-The reference is a beta-multiplier loop (200 nA a unit, 294 kΩ of
-res_high_po) with its start-up, and three stacked threshold-difference
-stages: each stage is a standard-VT nfet_01v8 diode against low-VT
-nfet_01v8_lvt followers, so the three differences add to vref with the
-loop's PTAT term. vref is the source of the third stage's followers, which
-sets how fast it recovers when the comparator's gates pull on it during a
-supply step. While the loop is off, the start-up kick drains vref
-through a diode, so vref stays above vdiv until the loop has settled and the
-comparator reads the supply as low.
-
-The divider is a res_xhigh_po string whose upper leg holds five
-binary-weighted trim segments, shorted by switches whose polarity inverters
-are in the cell. MIM capacitors of 359 fF from VDD to vdiv and 981 fF from
-vdiv to VSS, in the ratio of the legs, keep the tap's pole under 0.1 µs
-against the pair's gate capacitance.
-
-The comparator is a PMOS pair of pfet_01v8_lvt (two W 8, L 8 µm devices a
-side, ABBA) on ten tail units of 211 nA, with cross-coupled loads of
-nfet_01v8_lvt (diode W 4.1, cross W 4.265, each two L 7.75 µm devices in
-series, β = 1.040) drawn as a cross-quad, and a common-source stage of one
-nfet_01v8_lvt of W 9 µm against three pbias units. The loads' area (64 µm²
-a device) holds the mismatch of the hysteresis; at vref = 0.42 V the input
-hysteresis is about 10 mV, 36 to 40 mV at VDD.
-
-`ready_n` is pulled up by an always-on res_xhigh_po resistor of 6.6 MΩ in
-the deglitch cell and pulled down by a current comparator in the reference:
-a replica of one comparator tail unit in series with one input device of
-the pair at the pair's current density, less a quarter of a loop unit, is
-mirrored 8:1 onto `ready_n`. `ready_n` therefore rises, and reset is held,
-wherever the comparator's input pair has lost most of its current, and while
-the bias loop is off. A steering device beside the replica's input sends the
-replica's current into `ready_n` once pbias falls below vref, which happens
-only when VDD is too low for the comparator's loads.
-
-The deglitch filter is a res_xhigh_po resistor RF into a MIM capacitor,
-with τ from 0.215 to 0.356 µs over the corners (extracted cell alone), so a
-supply glitch must last a good part of τ before filt crosses the Schmitt
-trigger's level.
-
-The output block is a six-transistor Schmitt trigger (falling trip near
-0.39 VDD, rising near 0.59 VDD) and an inverter that drives RST_N, with a
-low-VT pull-down whose gate is the Schmitt's output and 30 fF of MIM from
-RST_N to VSS, so that RST_N stays under 0.2 of VDD from VDD = 0.4 V with one
-kit inverter as its only load.
-
-The PMOS devices that carry headroom (bias mirror, comparator tail, pair and
-common-source load) are pfet_01v8_lvt at L ≥ 1 µm. pbias is the gate of a
-diode-connected pfet_01v8_lvt of W = 2, L = 1 µm at the 200 nA unit current,
-and every pbias copy in the comparator is that same device.
-
 ## Results
 
 The figures below come from `signoff run signoff/models.toml` (`make
@@ -154,6 +98,66 @@ vref = 0.42 V and is listed as a miss. The open rows stand in
 `signoff/pending`, which CI prints, so `signoff run signoff/models.toml`
 ends in SIGNOFF OPEN, which is not a sign-off, and so does `signoff run
 signoff/analog.toml`.
+
+## Design
+
+The divider scales VDD by 0.268 to vdiv, which the comparator holds against
+vref = 0.42 V from the reference. The comparator's common-source stage drives
+the deglitch filter, whose node filt is high only while the supply is good,
+and the output block squares filt with a Schmitt trigger and drives RST_N. A
+clamp in the deglitch cell holds filt at VSS while `ready_n` is high.
+
+The reference is a beta-multiplier loop (200 nA a unit, 294 kΩ of
+res_high_po) with its start-up, and three stacked threshold-difference
+stages: each stage is a standard-VT nfet_01v8 diode against low-VT
+nfet_01v8_lvt followers, so the three differences add to vref with the
+loop's PTAT term. vref is the source of the third stage's followers, which
+sets how fast it recovers when the comparator's gates pull on it during a
+supply step. While the loop is off, the start-up kick drains vref
+through a diode, so vref stays above vdiv until the loop has settled and the
+comparator reads the supply as low.
+
+The divider is a res_xhigh_po string whose upper leg holds five
+binary-weighted trim segments, shorted by switches whose polarity inverters
+are in the cell. MIM capacitors of 359 fF from VDD to vdiv and 981 fF from
+vdiv to VSS, in the ratio of the legs, keep the tap's pole under 0.1 µs
+against the pair's gate capacitance.
+
+The comparator is a PMOS pair of pfet_01v8_lvt (two W 8, L 8 µm devices a
+side, ABBA) on ten tail units of 211 nA, with cross-coupled loads of
+nfet_01v8_lvt (diode W 4.1, cross W 4.265, each two L 7.75 µm devices in
+series, β = 1.040) drawn as a cross-quad, and a common-source stage of one
+nfet_01v8_lvt of W 9 µm against three pbias units. The loads' area (64 µm² a
+device) holds the mismatch of the hysteresis; at vref = 0.42 V the input
+hysteresis is about 10 mV, 36 to 40 mV at VDD (extracted, in the runs of the
+results tables).
+
+`ready_n` is pulled up by an always-on res_xhigh_po resistor of 6.6 MΩ in
+the deglitch cell and pulled down by a current comparator in the reference:
+a replica of one comparator tail unit in series with one input device of
+the pair at the pair's current density, less a quarter of a loop unit, is
+mirrored 8:1 onto `ready_n`. `ready_n` therefore rises, and reset is held,
+wherever the comparator's input pair has lost most of its current, and while
+the bias loop is off. A steering device beside the replica's input sends the
+replica's current into `ready_n` once pbias falls below vref, which happens
+only when VDD is too low for the comparator's loads.
+
+The deglitch filter is a res_xhigh_po resistor RF into a MIM capacitor, with
+τ from 0.215 to 0.356 µs over the corners (extracted cell alone, row
+filter_tau of the analog run), so a supply glitch must last a good part of τ
+before filt crosses the Schmitt trigger's level.
+
+The output block is a six-transistor Schmitt trigger (falling trip near 0.39
+VDD, rising near 0.59 VDD, extracted, rows schmitt_fall and schmitt_rise of
+the analog run) and an inverter that drives RST_N, with a low-VT pull-down
+whose gate is the Schmitt's output and 30 fF of MIM from RST_N to VSS, so
+that RST_N stays under 0.2 of VDD from VDD = 0.4 V with one kit inverter as
+its only load.
+
+The PMOS devices that carry headroom (bias mirror, comparator tail, pair and
+common-source load) are pfet_01v8_lvt at L ≥ 1 µm. pbias is the gate of a
+diode-connected pfet_01v8_lvt of W = 2, L = 1 µm at the 200 nA unit current,
+and every pbias copy in the comparator is that same device.
 
 ## Ports
 
