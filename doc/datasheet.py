@@ -728,7 +728,7 @@ def integration_section(sheet):
         "depend on RST_N, and the trimmed code must be valid from VDD = 0.9 V. A register that RST_N clears, or one "
         "cleared at a cold start, must not drive TRIM. Such a register holds 00000 whenever the reset acts, so a die "
         "whose untrimmed release lies above the supply never boots, and a trimmed die cycles between its two "
-        "thresholds during a sag (design review, R1 and S1).",
+        "thresholds during a sag (design review, R1 and P1).",
         "",
     )
 

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by readers who had only the
 specification and the plan and who worked concrete cases by hand. A second
-reading of the plan and the specification added the cases S1 to S5, the
-review of the revision after the first build added V1 to V5, and the review
-of the repair that raised the comparator's input level added W1 to W9. The
-table keeps
+reading of the plan and the specification added the cases P1 to P5 (named
+S1 to S5 in earlier versions of this table), the review of the revision
+after the first build added V1 to V5, the review of the repair that raised
+the comparator's input level added W1 to W9, and the review of the
+supply-slew detector and the macro added S1 to S4. The table keeps
 each case, its severity, the fix, and the test or run that covers it. "Not
 covered yet" means that no run of the project exercises the case. Figures
 marked "extracted" come from ``signoff run signoff/models.toml`` (``make
@@ -28,7 +29,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        release lies above 1.65 V never boots, and a trimmed die cycles
        between its two thresholds during a sag.
      - Integration rule: TRIM comes from storage that RST_N never clears,
-       valid from VDD = 0.9 V (S1 removed the cold-start register from the
+       valid from VDD = 0.9 V (P1 removed the cold-start register from the
        rule). Code 00000 is the centre of the range.
      - ``function_typ`` and ``function`` (cycle bench at code 00000, every
        corner); the rule is stated in the README and in the datasheet.
@@ -40,7 +41,7 @@ the planted faults are those of ``signoff run`` on both configurations.
      - NMOS clamp on filt, gated by ``ready_n``. ``ready_n`` is a current
        comparator: a replica of the comparator's tail and input device pulls
        it down against half a mirror unit and a low-VT keeper, and the pull-down
-       is open while the loop is off (S2, S5).
+       is open while the loop is off (P2, P5).
      - ``hold_fast``, ``hold_slow``, ``low_supply``; project rows
        ``dip_assert`` and ``dip_hold`` (dips to 0.7 V, every corner).
        ``dip_hold`` and ``low_supply`` are met; ``dip_assert`` is open
@@ -128,7 +129,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        0.4288 V). The planted fault ``follower_width_transposed`` (output
        followers MN16a..i at W = 7.2 µm for 2.7 µm) puts vref at 0.450 to
        0.459 V and is caught by ``vref`` and by ``model_vref``.
-   * - S1
+   * - P1
      - serious
      - A register cleared at a cold start holds 00000. A die with an
        untrimmed falling threshold of 1.70 V then needs 1.73 V to release
@@ -139,7 +140,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        VDD = 0.9 V.
      - README integration rule. No run can cover it, because the storage is
        outside the IP.
-   * - S2
+   * - P2
      - serious
      - With the reset released, a sag held at 1.1 V, −40 °C starves the
        comparator tail while the bias loop still runs, so a mirror of the
@@ -154,7 +155,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        (``dip_assert``): every sag asserts, at ss_cold within 1.28 to
        2.02 µs of the start of the fall (extracted); the row is open by
        17 ns on the sag to 1.4 V (see W2).
-   * - S3
+   * - P3
      - serious
      - A false early release on slow power-up also moves the 1 mV/µs
        reference ramp, so the hold rows pass.
@@ -162,7 +163,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        the falling threshold; no figure unless it lies 20 to 50 mV above
        it; RST_N must stay low from 0.9 V on the reference ramp.
      - ``hold_fast``, ``hold_slow`` (powerup bench).
-   * - S4
+   * - P4
      - serious
      - Step and noise at code 00000 test a margin that the trimmed part
        does not have.
@@ -171,7 +172,7 @@ the planted faults are those of ``signoff run`` on both configurations.
        the same, because the part never runs at another code (R1).
      - ``assert_time``, ``noise_immunity``, ``hold_fast``, ``hold_slow``,
        ``dip_assert``, ``dip_hold``.
-   * - S5
+   * - P5
      - serious
      - A pull-up of a few nA has no current at 0.9 V, ss −40 °C, so the
        clamp never turns on after a sag to 1.0 V.
@@ -338,3 +339,32 @@ the planted faults are those of ``signoff run`` on both configurations.
      - vref window 0.40 to 0.44 V.
      - ``vref`` of the reference alone (extracted: 0.4147 to 0.4288 V,
        met); ``assert_time`` at ss_cold (1.31 µs).
+   * - S1
+     - serious
+     - A pfet_01v8_lvt sensing the slew with its body on the RC copy cannot
+       separate a detected fall from a quiet one at ss −40 °C and ff 85 °C.
+     - n-well on VDD, the trip a current against a res_xhigh_po pull-down,
+       τ between 0.3 and 1 µs.
+     - Not covered yet: the supply-slew detector is not built (listed in
+       signoff/pending).
+   * - S2
+     - serious
+     - The macro's falling-threshold row cannot catch a vdiv-beside-cs_out
+       fault, and coupling into vref is never judged on the macro.
+     - A hysteresis row on the macro at code 00000; the planted fault is
+       vref beside cs_out or a VDD strap, against that row.
+     - Not covered yet: the macro is not built.
+   * - S3
+     - minor
+     - The top holds ideal wire-load capacitors, so it cannot be the macro's
+       schematic for LVS.
+     - A second top with the same ports and no wire loads is the macro's
+       schematic.
+     - Not covered yet: the macro is not built.
+   * - S4
+     - minor
+     - ngspice drops the temperature coefficient of res_xhigh_po, so a
+       stretcher of it that passes at ff_hot can fail on the die.
+     - Stretcher sized with that margin, or timed with res_high_po; the slew
+       cell joins ``make tau``.
+     - Not covered yet: the supply-slew detector is not built.

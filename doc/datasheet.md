@@ -21,7 +21,7 @@ The pins are those of `.subckt monrail` in `spice/monrail.spice`, in that order:
 
 ## Integration rule
 
-TRIM must come from fuses, or from latches loaded from non-volatile storage by hardware that does not depend on RST_N, and the trimmed code must be valid from VDD = 0.9 V. A register that RST_N clears, or one cleared at a cold start, must not drive TRIM. Such a register holds 00000 whenever the reset acts, so a die whose untrimmed release lies above the supply never boots, and a trimmed die cycles between its two thresholds during a sag (design review, R1 and S1).
+TRIM must come from fuses, or from latches loaded from non-volatile storage by hardware that does not depend on RST_N, and the trimmed code must be valid from VDD = 0.9 V. A register that RST_N clears, or one cleared at a cold start, must not drive TRIM. Such a register holds 00000 whenever the reset acts, so a die whose untrimmed release lies above the supply never boots, and a trimmed die cycles between its two thresholds during a sag (design review, R1 and P1).
 
 ## Operating conditions
 
@@ -210,6 +210,7 @@ Codes picked over the 90 runs of the mc record (2026-12-26 14:24 UTC): -5 to +4.
 - No silicon exists: every figure in this datasheet is a simulation in ngspice with the kit's models.
 - Every cell is drawn.
 - The mc record holds the trim bench at tt over 30 seeds at -40 °C, 27 °C and 85 °C. The corners ss_cold and ff_hot and every other bench have no mismatch run beyond the seeds of their own rows.
+- slew_detector: the supply-slew detector, which the specification names as later work, is not built yet: no cell, bench, row or fault.
 
 ## Runs
 
