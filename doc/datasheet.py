@@ -28,6 +28,8 @@ import monitor  # noqa: E402
 
 GENERATOR = "doc/datasheet.py"
 TOP = "spice/monrail.spice"
+# rate of the threshold ramps, on which the hysteresis depends
+RAMP = f"{monitor.SLOW / 1e3:g} mV/µs"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 WHERE = re.compile(r"^(?P<corner>[\w.+-]+)(?P<changes>(?: [A-Za-z]\w*=\S+)*)(?: sample (?P<sample>\d+))?$")
@@ -701,7 +703,8 @@ def header(sheet):
         "microcontroller, built from transistors, resistors and capacitors of the sky130A PDK. It is supplied from "
         "the rail that it watches and holds the active-low reset RST_N asserted while VDD is below its falling "
         f"threshold. The threshold is trimmed at 27 °C to {monitor.TRIM_TARGET:g} V, and the specification's limits "
-        f"are {limits.limit} over temperature with {hysteresis.limit} of hysteresis. Every block fails towards reset.",
+        f"are {limits.limit} over temperature with {hysteresis.limit} of hysteresis on {RAMP} ramps. Every block "
+        "fails towards reset.",
         "",
         "The divider scales VDD to vdiv, which the comparator holds against vref, three stacked threshold "
         "differences of a standard and a low-VT NMOS taken from a source follower. The comparator's common-source "
@@ -830,6 +833,8 @@ def characteristics_section(sheet):
         sheet.add(f"The whole-monitor record `{relative(models.folder, sheet.root)}` is missing: no row of "
                   "`signoff/models.toml` was run.", "")
     characteristics_table(sheet, sheet.models, models, "models")
+    sheet.add(f"A supply that rises more slowly than the {RAMP} ramps of these rows, or stops between the two "
+              "thresholds, can release RST_N below the rising threshold that those ramps give.", "")
     sheet.add("### Drawn blocks alone", "",
               "Each drawn block, extracted from its layout and simulated alone. These "
               "limits are the project's design windows for each block.", "")
@@ -888,8 +893,8 @@ def temperature_curves(sheet):
                 bands=[(limits.min, limits.max, f"falling threshold limit, {limits.limit}")], legend="lower left")
     sheet.add(f"![Thresholds against temperature]({link(sheet, sheet.image('datasheet_thresholds.png'))})", "",
               caption(sheet, record, ["vth_fall_temp", "vth_rise_temp"],
-                      "Falling and rising thresholds at the code that the production trim picked at 27 °C, nominal "
-                      "die, at each corner's process and supply")
+                      f"Falling and rising thresholds on {RAMP} ramps at the code that the production trim picked "
+                      "at 27 °C, nominal die, at each corner's process and supply")
               + beyond(record, "vth_fall_temp", limits, "falling threshold"), "")
 
 
@@ -906,7 +911,7 @@ def hysteresis_curves(sheet):
                 bands=[(limits.min, limits.max, f"limit, {limits.limit}")])
     sheet.add(f"![Hysteresis against temperature]({link(sheet, sheet.image('datasheet_hysteresis.png'))})", "",
               caption(sheet, record, ["hysteresis_temp"],
-                      "Rising minus falling threshold at the trimmed code, nominal die")
+                      f"Rising minus falling threshold on {RAMP} ramps at the trimmed code, nominal die")
               + beyond(record, "hysteresis_temp", limits, "hysteresis"), "")
 
 

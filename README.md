@@ -3,9 +3,9 @@
 monrail is a power-on reset and brown-out detector, hard IP for the 1.8 V core
 domain of a SKY130 microcontroller. It runs from the supply that it watches,
 VDD, and holds the active-low reset RST_N asserted while VDD is below a
-trimmed falling threshold of 1.54 V, with 20 to 50 mV of hysteresis on the way
-up. Every block is transistors on the SKY130 PDK (sky130A), from 0 V of supply
-up, and every block fails towards reset.
+trimmed falling threshold of 1.54 V, with 20 to 50 mV of hysteresis on
+1 mV/µs ramps. Every block is transistors on the SKY130 PDK (sky130A), from
+0 V of supply up, and every block fails towards reset.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ row with its minimum, typical and maximum, and the curves.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | vth_fall_trimmed, code of 27 °C, −40/27/85 °C, 10 seeds | 1.49 to 1.59 V | 1.529 to 1.552 | 1.529 to 1.554 | 1.529 to 1.557 | met |
-| hysteresis, trimmed code | 20 to 50 mV | 40.0 | 38.0 | 36.9 | met |
+| hysteresis, trimmed code, 1 mV/µs ramps | 20 to 50 mV | 40.0 | 38.0 | 36.9 | met |
 | untrimmed (stretch), code 00000, 10 seeds, 3 temperatures | 1.4168 to 1.6632 V | 1.485 to 1.606 | 1.515 to 1.639 | 1.452 to 1.573 | met |
 | trim_step | ≤ 0.8 % | 0.781 | 0.786 | 0.781 | met |
 | trim_span | ≥ 12 % | 12.06 | 12.06 | 12.06 | met |
@@ -128,9 +128,13 @@ side, ABBA) on ten tail units of 211 nA, with cross-coupled loads of
 nfet_01v8_lvt (diode W 4.1, cross W 4.265, each two L 7.75 µm devices in
 series, β = 1.040) drawn as a cross-quad, and a common-source stage of one
 nfet_01v8_lvt of W 9 µm against three pbias units. The loads' area (64 µm² a
-device) holds the mismatch of the hysteresis; at vref = 0.42 V the input
+device) holds the mismatch of the hysteresis. At vref = 0.42 V the input
 hysteresis is about 10 mV, 36 to 40 mV at VDD (extracted, in the runs of the
-results tables).
+results tables), both taken at the rate of a 1 mV/µs supply ramp. About half
+of that is the comparator's decision time near its trip points, where the
+loop gain of the cross-coupled loads is close to one. The hysteresis is
+therefore smaller on slower ramps, and between held supply levels it is
+below 20 mV at tt and ss_cold.
 
 `ready_n` is pulled up by an always-on res_xhigh_po resistor of 6.6 MΩ in
 the deglitch cell and pulled down by a current comparator in the reference:

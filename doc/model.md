@@ -96,7 +96,11 @@ follows the circuit rather than a default.
 
 The comparison was run only at each corner's own temperature and at the
 trimmed code; the temperature law of vref and the trim law at other codes
-were not compared with the transistors.
+were not compared with the transistors. The comparator's trip points are
+those of the rate that a 1 mV/µs supply ramp gives at the tap, and the
+model keeps them on any ramp, while the transistors' thresholds move
+towards each other on slower ramps, so the model agrees on the 1 mV/µs ramp
+of its row and not on a held supply.
 
 The model's supply current, noise, start-up of the reference and behaviour
 below the ready level are not modelled beyond the ready clamp, and it carries
