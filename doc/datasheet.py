@@ -1095,7 +1095,7 @@ def trim_section(sheet):
     codes = list(monitor.CODES)
     rows = [[code, "".join(str(bit) for bit in reversed(monitor.code_bits(code))), f"{1 + (code + 0.5) * step:.4f}"]
             for code in codes]
-    slow, fast = monitor.SLOW / 1e3, monitor.FAST / 1e3
+    fast = monitor.FAST / 1e3
     sheet.add(
         "## Trim",
         "",
@@ -1110,7 +1110,7 @@ def trim_section(sheet):
         "",
         "Production trims each die once, at 27 °C:",
         "",
-        f"1. The falling threshold at code 00000 is measured on a {slow:g} mV/µs ramp down from a confirmed "
+        f"1. The falling threshold at code 00000 is measured on a {RAMP} ramp down from a confirmed "
         f"release, after a {fast:g} mV/µs ramp up and down has located it.",
         f"2. The law gives Vth0 = Vth(0) / (1 + s/2) and the code nearest {monitor.TRIM_TARGET:g} V, "
         f"c = round((({monitor.TRIM_TARGET:g} V / Vth0) - 1) / s - 1/2), limited to {codes[0]} to {codes[-1]}.",
